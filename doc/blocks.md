@@ -1,0 +1,54 @@
+# Blocks, ports and phases
+
+Every block is one SPICE subcircuit in circuits/, named as the file. Ports are listed in
+subcircuit order. Digital levels are VSS and VDD. The bench feeds VREFP = 1.35 V,
+VREFN = 0.45 V and VCM = 0.90 V, each through its own source resistance.
+
+## Clock phases
+
+CLK high is the P1 half and CLK low the P2 half. A delayed phase (P1D, P2D) rises
+together with its phase and falls t_d later, so bottom plates open after top plates.
+P2 rises only after P1D has fallen, and P1 only after P2D has fallen (t_no).
+Every phase has a complement (P1B, P1DB, P2B, P2DB). CMPCLK is low during P1, so the
+comparator precharges in P1 and decides from the falling edge of P1.
+
+| Phase | First integrator | Second integrator | Comparator |
+|---|---|---|---|
+| P1 | S1 to VREFN, Cs1 bottom plate to the input (or VCM under CAL_SHORT), C_A closes the OTA loop and C_DS stores the offset | Cs2 and Cd2 top plates to the summing node, Cd2 bottom plate to the reference of the latched bit, Cs2 bottom plate to VCM | precharge |
+| P2 | Ci1 joins S1, Cs1 bottom plate to the reference picked by Y, trim rail swings, C_A recharged between VCM and VCMI | Cs2 samples O1, Cd2 and Cs2 top plates to VCM, Cd2 bottom plate to VCM | decides at P1 falling, SR latch holds Y |
+
+## Ports
+
+| Block | Ports |
+|---|---|
+| bias | IBIAS VCMI VBN1 VBNC1 VBPC1 VBP1 IB2 VREFP VREFN VDD VSS |
+| ota1 | G1P G1M O1P O1M VCM VBN1 VBNC1 VBPC1 VBP1 P1 P1B P2 P2B VDD VSS |
+| sc1 | INP INM VCM VREFP VREFN VCMI S1P S1M G1P G1M O1P O1M P1 P1B P1D P1DB P2 P2B P2D P2DB SP1P SN1P SP1M SN1M CAL_SHORT RST RST_N VDD VSS |
+| trim | TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 S1P S1M VREFP VREFN P1 P1B P2 P2B VDD VSS |
+| ota2 | G2P G2M O2P O2M VCM IB2 P1 P1B P2 P2B VDD VSS |
+| sc2 | O1P O1M G2P G2M O2P O2M VCM VREFP VREFN P1 P1B P1D P1DB P2 P2B P2D P2DB SPD2P SND2P SPD2M SND2M RST RST_N VDD VSS |
+| comparator | O2P O2M CMPCLK Y YB VDD VSS |
+| clkgen | CLK RST_N P1 P1B P1D P1DB P2 P2B P2D P2DB CMPCLK RST VDD VSS |
+| refsel | Y YB P1D P1DB P2 P2D P2DB RST_N SP1P SN1P SP1M SN1M SPD2P SND2P SPD2M SND2M BS VDD VSS |
+
+The hierarchy files int1 (ota1, sc1, trim), int2 (ota2, sc2) and olenta_core (all of
+the above) are only included by benches.
+
+## Signal conventions
+
+- OTA1 inverts from G1 to O1 (the device gated by G1P drains to the O1P side), so Ci1
+  on the P side runs from S1P to O1P.
+- Y is high when O2P is above O2M at the decision. BS is a copy of Y latched in P2,
+  reset to 0 by RST_N, valid at the rising edge of CLK.
+- Reference selects for Cs1, from refsel: SP1P = NAND(Y, P2D) drives the PMOS from the
+  P-side bottom plate to VREFP, SN1P = NOR(Y, P2DB) the NMOS to VREFN; SP1M and SN1M
+  are the same with YB. So Y = 1 subtracts full scale from the input.
+- Reference selects for Cd2 come from YL, the copy of Y latched while P2 is high:
+  SPD2P = NAND(YL, P1D), SND2P = NOR(YL, P1DB), SPD2M and SND2M the same with YL
+  inverted.
+- IB2 is a 10 uA current that bias sources into ota2, which builds its own gate biases
+  from it.
+- TRIM is offset binary with a reset value of 32. TRIM + 1 raises the input-referred
+  offset by one LSB (the converter reads the input as higher), so during calibration a
+  positive bitstream sum clears the bit under test.
+- RST is the complement of RST_N, made in clkgen.
