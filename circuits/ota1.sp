@@ -1,5 +1,5 @@
 * ota1: telescopic cascode OTA with switched-capacitor CMFB
-.subckt ota1 G1P G1M O1P O1M VCM VBN1 VBNC1 VBPC1 VBP1 P1 P1B P2 P2B VDD VSS
+.subckt ota1 G1P G1M O1P O1M VCM VBN1 VBNC1 VBPC1 VBP1 CMC P1 P1B P2 P2B VDD VSS
 
 * TAIL AND INPUT PAIR
 XM0 TAIL VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 45 uA, 4.4x the bias diode

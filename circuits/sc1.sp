@@ -19,10 +19,10 @@ XIC3 ENCB ENC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XIC4 ENCB ENC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * P SIDE SAMPLING
-XTIPN B1P ENI INP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 7.8 kOhm at 1 V, ss_cold: 16 ns on Cs1
-XTIPP B1P ENIB INP VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XTCPN B1P ENC VCM VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same path for the calibration short
-XTCPP B1P ENCB VCM VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XTIPN B1P ENI INP VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 10 kOhm at 1 V, ss_cold: 23 ns on Cs1
+XTIPP B1P ENIB INP VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XTCPN B1P ENC VCM VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ same path for the calibration short
+XTCPP B1P ENCB VCM VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XRPP B1P SP1P VREFP VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.75 kOhm at 1.35 V
 XRPN B1P SN1P VREFN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.25 kOhm at 0.45 V
 XCSP0 S1P B1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cs1 = 2 pF in 500 fF units, kT/C
@@ -60,18 +60,18 @@ XCDP1 G1P S1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCDP2 G1P S1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCDP3 G1P S1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCAP AGP AOP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ C_A = 0.5 pF
-XAG1P AGP P1 G1P VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ G1 near 0.75 V
+XAG1P AGP P1 G1P VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in the P1 loop, 2 kOhm at ss_cold
 XAG2P AGP P2 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XAO1PN AOP P1 O1P VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 pF, 30 kOhm worst is 15 ns
-XAO1PP AOP P1B O1P VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XAO1PN AOP P1 O1P VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ in the P1 loop, 14 kOhm worst
+XAO1PP AOP P1B O1P VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XAO2PN AOP P2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XAO2PP AOP P2B VCM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * M SIDE SAMPLING
-XTIMN B1M ENI INM VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 7.8 kOhm at 1 V, ss_cold: 16 ns on Cs1
-XTIMP B1M ENIB INM VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XTCMN B1M ENC VCM VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same path for the calibration short
-XTCMP B1M ENCB VCM VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XTIMN B1M ENI INM VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 10 kOhm at 1 V, ss_cold: 23 ns on Cs1
+XTIMP B1M ENIB INM VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XTCMN B1M ENC VCM VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ same path for the calibration short
+XTCMP B1M ENCB VCM VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XRMP B1M SP1M VREFP VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.75 kOhm at 1.35 V
 XRMN B1M SN1M VREFN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.25 kOhm at 0.45 V
 XCSM0 S1M B1M sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cs1 = 2 pF in 500 fF units, kT/C
@@ -109,10 +109,10 @@ XCDM1 G1M S1M sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCDM2 G1M S1M sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCDM3 G1M S1M sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCAM AGM AOM sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ C_A = 0.5 pF
-XAG1M AGM P1 G1M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ G1 near 0.75 V
+XAG1M AGM P1 G1M VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in the P1 loop, 2 kOhm at ss_cold
 XAG2M AGM P2 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XAO1MN AOM P1 O1M VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 pF, 30 kOhm worst is 15 ns
-XAO1MP AOM P1B O1M VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XAO1MN AOM P1 O1M VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ in the P1 loop, 14 kOhm worst
+XAO1MP AOM P1B O1M VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XAO2MN AOM P2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XAO2MP AOM P2B VCM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -121,8 +121,10 @@ XRFP F1P RST VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd
 XRFM F1M RST VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRGP G1P RST VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts G1 at VCMI
 XRGM G1M RST VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRON O1P RST O1M VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XROP O1P RST_N O1M VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XROPN O1P RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds O1 at VCM, so the CMFB charges settle in reset
+XROPP O1P RST_N VCM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XROMN O1M RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XROMP O1M RST_N VCM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * WIRING
 CWB1P B1P VSS 30f

@@ -1,0 +1,123 @@
+OTA2 CMFB recovery from a 100 mV common-mode step on the int2 outputs
+.include circuits/bias.sp
+.include circuits/ota2.sp
+.include circuits/sc2.sp
+.include circuits/int2.sp
+
+* SUPPLIES AND REFERENCES
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+VCMS vcms 0 0.9
+RCM vcms vcm 100
+CCM vcm 0 10n
+VREFPS vrefps 0 1.35
+RREFP vrefps vrefp 100
+CREFP vrefp 0 10n
+VREFNS vrefns 0 0.45
+RREFN vrefns vrefn 100
+CREFN vrefn 0 10n
+XBIAS ibias vcmi vbn1 vbnc1 vbpc1 vbp1 ib2 vrefp vrefn vdd 0 bias
+
+* CLOCK PHASES
+* 1 MHz, P1 first. The delayed phases fall 10 ns after their phase, with 10 ns between
+* a delayed phase falling and the other phase rising.
+VP1 p1s 0 pulse(0 {vdd} 2n 2n 2n 476n 1u)
+VP1B p1bs 0 pulse({vdd} 0 2n 2n 2n 476n 1u)
+VP1D p1ds 0 pulse(0 {vdd} 2n 2n 2n 486n 1u)
+VP1DB p1dbs 0 pulse({vdd} 0 2n 2n 2n 486n 1u)
+VP2 p2s 0 pulse(0 {vdd} 502n 2n 2n 476n 1u)
+VP2B p2bs 0 pulse({vdd} 0 502n 2n 2n 476n 1u)
+VP2D p2ds 0 pulse(0 {vdd} 502n 2n 2n 486n 1u)
+VP2DB p2dbs 0 pulse({vdd} 0 502n 2n 2n 486n 1u)
+RP1 p1s p1 100
+RP1B p1bs p1b 100
+RP1D p1ds p1d 100
+RP1DB p1dbs p1db 100
+RP2 p2s p2 100
+RP2B p2bs p2b 100
+RP2D p2ds p2d 100
+RP2DB p2dbs p2db 100
+
+* REFERENCE SELECTS
+* YL alternates from cycle to cycle, so x2 stays near zero with x1 = 0.
+VSPP spps 0 pulse({vdd} 0 2n 2n 2n 486n 2u)
+VSNM snms 0 pulse(0 {vdd} 2n 2n 2n 486n 2u)
+VSNP snps 0 pulse(0 {vdd} 1002n 2n 2n 486n 2u)
+VSPM spms 0 pulse({vdd} 0 1002n 2n 2n 486n 2u)
+RSPP spps spd2p 100
+RSNP snps snd2p 100
+RSPM spms spd2m 100
+RSNM snms snd2m 100
+
+* RESET FOR THE FIRST TWO CYCLES
+VRST rsts 0 pwl(0 {vdd} 1.99u {vdd} 1.992u 0)
+VRSTN rstns 0 pwl(0 0 1.99u 0 1.992u {vdd})
+RRST rsts rst 100
+RRSTN rstns rst_n 100
+
+* FIRST INTEGRATOR OUTPUT
+VO1P o1ps 0 0.9
+RO1P o1ps o1p 2k
+VO1M o1ms 0 0.9
+RO1M o1ms o1m 2k
+
+XINT o1p o1m o2p o2m vcm vrefp vrefn ib2 p1 p1b p1d p1db p2 p2b p2d p2db
++ spd2p snd2p spd2m snd2m rst rst_n vdd 0 int2
+
+* COMPARATOR INPUT AND WIRING
+CLP o2p 0 25f
+CLM o2m 0 25f
+
+* COMMON-MODE STEP
+.param tstep = 19.25u
+VSTEP stps 0 pwl(0 0 {tstep} 0 {tstep + 2n} 0.1)
+RSTEP stps stp 100
+CSTP stp o2p 0.2p
+CSTM stp o2m 0.2p
+
+.control
+set num_threads=1
+save v(o2p) v(o2m)
+tran 1n 29.25u
+let cmout = (v(o2p) + v(o2m))/2
+linearize cmout
+
+* Recovery is judged against the settled waveform of the two cycles before the step,
+* repeated, because the clock edges kick the output CM by tens of mV in every cycle.
+let period = 2000
+let n0 = 19250
+let windows = 5
+let settled = cmout[n0 - period, n0 - 1]
+let drift = vecmax(abs(settled - cmout[n0 - 2*period, n0 - period - 1]))
+let index = vector(period) + 1
+let last = 0
+let peak = 0
+let k = 0
+repeat $&windows
+  let error = cmout[n0 + k*period, n0 + (k + 1)*period - 1] - settled
+  let peak = max(peak, vecmax(abs(error)))
+  let over = vecmax((abs(error) gt 0.005)*index)
+  if over > 0
+    let last = k*period + over
+  end
+  let k = k + 1
+end
+let drift_mv = 1000*drift
+let peak_mv = 1000*peak
+echo "cmfb2: drift before the step $&drift_mv mV, peak CM error $&peak_mv mV"
+if drift > 0.001
+  echo "cmfb2: output CM not settled before the step, no recovery printed"
+else
+  if peak < 0.02
+    echo "cmfb2: the step did not reach the outputs, no recovery printed"
+  else
+    if last > (windows - 1)*period
+      echo "cmfb2: output CM still outside 5 mV at the end, no recovery printed"
+    else
+      let recovery_us = last/1000
+      echo "recovery_us = $&recovery_us"
+    end
+  end
+end
+.endc
+.end

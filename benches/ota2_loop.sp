@@ -1,0 +1,147 @@
+OTA2 differential loop gain in the P1 and P2 configurations of int2
+.include circuits/bias.sp
+.include circuits/ota2.sp
+.include circuits/sc2.sp
+
+* SUPPLIES AND REFERENCES
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+VCMS vcms 0 0.9
+RCM vcms vcm 100
+CCM vcm 0 10n
+VREFPS vrefps 0 1.35
+RREFP vrefps vrefp 100
+CREFP vrefp 0 10n
+VREFNS vrefns 0 0.45
+RREFN vrefns vrefn 100
+CREFN vrefn 0 10n
+XBIAS ibias vcmi vbn1 vbnc1 vbpc1 vbp1 ib2 vrefp vrefn vdd 0 bias
+
+* PHASE LEVELS
+* ph = 1 holds the P1 configuration with YL = 1, ph = 0 the P2 configuration.
+.param ph = 1
+VP1 p1s 0 {ph*vdd}
+VP1B p1bs 0 {(1-ph)*vdd}
+VP2 p2s 0 {(1-ph)*vdd}
+VP2B p2bs 0 {ph*vdd}
+VSPP spps 0 {(1-ph)*vdd}
+VSPM spms 0 {vdd}
+VSNM snms 0 {ph*vdd}
+VRST rsts 0 0
+VRSTN rstns 0 {vdd}
+RP1 p1s p1 100
+RP1D p1s p1d 100
+RP1B p1bs p1b 100
+RP1DB p1bs p1db 100
+RP2 p2s p2 100
+RP2D p2s p2d 100
+RP2B p2bs p2b 100
+RP2DB p2bs p2db 100
+RSPP spps spd2p 100
+RSNP rsts snd2p 100
+RSPM spms spd2m 100
+RSNM snms snd2m 100
+RRST rsts rst 100
+RRSTN rstns rst_n 100
+
+* FIRST INTEGRATOR OUTPUT
+VO1P o1ps 0 0.9
+RO1P o1ps o1p 2k
+VO1M o1ms 0 0.9
+RO1M o1ms o1m 2k
+
+* INT2 WITH THE LOOP OPENED AT THE OTA INPUTS
+XOTA g2po g2mo o2p o2m vcm ib2 p1 p1b p2 p2b vdd 0 ota2
+XSC o1p o1m g2p g2m o2p o2m vcm vrefp vrefn p1 p1b p1d p1db p2 p2b p2d p2db
++ spd2p snd2p spd2m snd2m rst rst_n vdd 0 sc2
+VINJP g2po g2p dc 0 ac 0.5
+VINJM g2mo g2m dc 0 ac 0.5 180
+IINJP 0 g2p dc 0 ac 0
+IINJM 0 g2m dc 0 ac 0 180
+
+* COMPARATOR INPUT AND WIRING
+CLP o2p 0 25f
+CLM o2m 0 25f
+
+* DC PATHS FOR CAPACITOR-ONLY NODES
+* Junction leakage at ff_hot reaches picoamperes, which would move a node on a bare 1 TOhm
+* path by volts. Each path is therefore driven by a high-gain servo that holds the node at
+* its level while the path stays 1 TOhm for the ac analysis. The CMC servo holds the O2
+* common mode at VCM, and the CMC-to-IB2 difference is the output CM error that the
+* refresh capacitors leave in a clocked run.
+BGP g2pref 0 v = v(vcm) + 1e4*(v(vcm) - v(g2p))
+BGM g2mref 0 v = v(vcm) + 1e4*(v(vcm) - v(g2m))
+BCMC cmcref 0 v = v(ib2) + 1e4*((v(o2p) + v(o2m))/2 - v(vcm))
+RDGP g2pref g2p 1e12 noisy=0
+RDGM g2mref g2m 1e12 noisy=0
+RDCMC cmcref xota.cmc 1e12 noisy=0
+* gmin on every junction defaults to 1e-12 S, which would outweigh these paths.
+.option gmin=1e-15
+
+.control
+set num_threads=1
+let pm_worst = 1000
+let valid = 0
+foreach cfg 1 2
+  alterparam ph = {2 - $cfg}
+  reset
+  op
+  let g2_err = 1000*((v(g2p) + v(g2m))/2 - v(vcm))
+  let o2_err = 1000*((v(o2p) + v(o2m))/2 - v(vcm))
+  let cmfb_err = 1000*(v(xota.cmc) - v(ib2))
+  echo "p$cfg g2 cm error $&g2_err mV, o2 cm error $&o2_err mV, clocked o2 cm error $&cmfb_err mV"
+  if abs(g2_err) > 10
+    echo "ota2_loop: G2 common mode more than 10 mV from VCM in P$cfg, no margin printed"
+    let valid = -10
+  end
+  if abs(o2_err) > 10 or abs(cmfb_err) > 10
+    echo "ota2_loop: O2 common mode more than 10 mV from VCM in P$cfg, no margin printed"
+    let valid = -10
+  end
+
+  * Voltage and current injection, combined as Middlebrook's double injection, because the
+  * gate is not a high enough impedance next to Ci2 for voltage injection alone.
+  alter vinjp acmag = 0.5
+  alter vinjm acmag = 0.5
+  alter iinjp acmag = 0
+  alter iinjm acmag = 0
+  ac dec 40 10 1g
+  let tv = -(v(g2p) - v(g2m))/(v(g2po) - v(g2mo))
+  let adb = db((v(o2p) - v(o2m))/(v(g2po) - v(g2mo)))
+  set vplot = $curplot
+  alter vinjp acmag = 0
+  alter vinjm acmag = 0
+  alter iinjp acmag = 0.5
+  alter iinjm acmag = 0.5
+  ac dec 40 10 1g
+  let iforward = i(vinjm) - i(vinjp)
+  let ti = (1 - iforward)/iforward
+  let tv = {$vplot}.tv
+  let tloop = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(tloop)
+  let tph = 180/pi*cph(tloop)
+  let ugf_p{$cfg}_hz = -1
+  let phase_p{$cfg}_deg = 1000
+  meas ac ugf_p{$cfg}_hz when tdb = 0 fall = 1
+  meas ac phase_p{$cfg}_deg find tph at = ugf_p{$cfg}_hz
+  let ugf_now = ugf_p{$cfg}_hz
+  let pm_now = 180 + phase_p{$cfg}_deg
+  if ugf_now > 0 and pm_now < 360
+    let gain_now = {$vplot}.adb[0]
+    echo "p$cfg margin $&pm_now deg at $&ugf_now Hz, OTA gain $&gain_now dB"
+    if pm_now < pm_worst
+      let pm_worst = pm_now
+      let ugf_worst = ugf_now/1e6
+    end
+    let gain_worst = gain_now
+    let valid = valid + 1
+  end
+end
+
+if valid = 2
+  echo "pm_deg = $&pm_worst"
+  echo "ugf_mhz = $&ugf_worst"
+  echo "gain_db = $&gain_worst"
+end
+.endc
+.end

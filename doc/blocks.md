@@ -22,7 +22,7 @@ comparator precharges in P1 and decides from the falling edge of P1.
 | Block | Ports |
 |---|---|
 | bias | IBIAS VCMI VBN1 VBNC1 VBPC1 VBP1 IB2 VREFP VREFN VDD VSS |
-| ota1 | G1P G1M O1P O1M VCM VBN1 VBNC1 VBPC1 VBP1 P1 P1B P2 P2B VDD VSS |
+| ota1 | G1P G1M O1P O1M VCM VBN1 VBNC1 VBPC1 VBP1 CMC P1 P1B P2 P2B VDD VSS |
 | sc1 | INP INM VCM VREFP VREFN VCMI S1P S1M G1P G1M O1P O1M P1 P1B P1D P1DB P2 P2B P2D P2DB SP1P SN1P SP1M SN1M CAL_SHORT RST RST_N VDD VSS |
 | trim | TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 S1P S1M VREFP VREFN P1 P1B P2 P2B VDD VSS |
 | ota2 | G2P G2M O2P O2M VCM IB2 P1 P1B P2 P2B VDD VSS |
@@ -52,3 +52,5 @@ the above) are only included by benches.
   offset by one LSB (the converter reads the input as higher), so during calibration a
   positive bitstream sum clears the bit under test.
 - RST is the complement of RST_N, made in clkgen.
+- CMC, the gate line of the OTA1 loads that the CMFB drives, is brought out of ota1 only
+  so that one-phase testbenches can give it a DC path. Nothing connects to it in the core.
