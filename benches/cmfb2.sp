@@ -75,6 +75,8 @@ RSTEP stps stp 100
 CSTP stp o2p 0.2p
 CSTM stp o2m 0.2p
 
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save v(o2p) v(o2m)

@@ -64,39 +64,42 @@ CLP o2p 0 25f
 CLM o2m 0 25f
 
 * DC PATHS FOR CAPACITOR-ONLY NODES
-* Junction leakage at ff_hot reaches picoamperes, which would move a node on a bare 1 TOhm
-* path by volts. Each path is therefore driven by a high-gain servo that holds the node at
-* its level while the path stays 1 TOhm for the ac analysis. The CMC servo holds the O2
-* common mode at VCM, and the CMC-to-IB2 difference is the output CM error that the
-* refresh capacitors leave in a clocked run.
-BGP g2pref 0 v = v(vcm) + 1e4*(v(vcm) - v(g2p))
-BGM g2mref 0 v = v(vcm) + 1e4*(v(vcm) - v(g2m))
-BCMC cmcref 0 v = v(ib2) + 1e4*((v(o2p) + v(o2m))/2 - v(vcm))
-RDGP g2pref g2p 1e12 noisy=0
-RDGM g2mref g2m 1e12 noisy=0
-RDCMC cmcref xota.cmc 1e12 noisy=0
-* gmin on every junction defaults to 1e-12 S, which would outweigh these paths.
-.option gmin=1e-15
+* Each is a bench inductor, a short at DC and more than 60 TOhm at 10 Hz, because junction
+* leakage at ff_hot reaches picoamperes and would move a node on 1 TOhm by volts. CMC follows
+* the charge balance of the refresh capacitors, CMC = IB2 + (O2 common mode - VCM).
+LDGP g2p vcm 1e12
+LDGM g2m vcm 1e12
+ECMC cmcref 0 vol = 'v(ib2) + (v(o2p) + v(o2m))/2 - v(vcm)'
+LDCMC cmcref xota.cmc 1e12
+* Through ECMC and an open CMFB switch the op can also settle with IB2 below ground and no
+* bias current, so the solver is started near the working point.
+.nodeset v(ib2) = 0.7 v(xota.cmc) = 0.7
 
 .control
 set num_threads=1
 let pm_worst = 1000
+let ugf_worst = 0
+let gain_worst = 1000
 let valid = 0
 foreach cfg 1 2
-  alterparam ph = {2 - $cfg}
+  if $cfg = 1
+    alterparam ph = 1
+  else
+    alterparam ph = 0
+  end
   reset
   op
   let g2_err = 1000*((v(g2p) + v(g2m))/2 - v(vcm))
   let o2_err = 1000*((v(o2p) + v(o2m))/2 - v(vcm))
-  let cmfb_err = 1000*(v(xota.cmc) - v(ib2))
-  echo "p$cfg g2 cm error $&g2_err mV, o2 cm error $&o2_err mV, clocked o2 cm error $&cmfb_err mV"
+  echo "P$cfg: G2 CM - VCM $&g2_err mV, O2 CM - VCM $&o2_err mV"
+  set bias_ok = 1
   if abs(g2_err) > 10
     echo "ota2_loop: G2 common mode more than 10 mV from VCM in P$cfg, no margin printed"
-    let valid = -10
+    set bias_ok = 0
   end
-  if abs(o2_err) > 10 or abs(cmfb_err) > 10
+  if abs(o2_err) > 10
     echo "ota2_loop: O2 common mode more than 10 mV from VCM in P$cfg, no margin printed"
-    let valid = -10
+    set bias_ok = 0
   end
 
   * Voltage and current injection, combined as Middlebrook's double injection, because the
@@ -126,18 +129,33 @@ foreach cfg 1 2
   meas ac phase_p{$cfg}_deg find tph at = ugf_p{$cfg}_hz
   let ugf_now = ugf_p{$cfg}_hz
   let pm_now = 180 + phase_p{$cfg}_deg
+  let gain_now = {$vplot}.adb[0]
+  set found = 0
   if ugf_now > 0 and pm_now < 360
-    let gain_now = {$vplot}.adb[0]
-    echo "p$cfg margin $&pm_now deg at $&ugf_now Hz, OTA gain $&gain_now dB"
-    if pm_now < pm_worst
-      let pm_worst = pm_now
-      let ugf_worst = ugf_now/1e6
-    end
-    let gain_worst = gain_now
+    echo "P$cfg: margin $&pm_now deg at $&ugf_now Hz, OTA gain $&gain_now dB"
+    set found = 1
+    set pm_now = "$&pm_now"
+    set ugf_now = "$&ugf_now"
+    set gain_now = "$&gain_now"
+  else
+    echo "ota2_loop: no unity-gain crossing in P$cfg"
+  end
+
+  * Keep the worse loop in the const plot, which outlives the analyses.
+  setplot const
+  if $found = 1 and $bias_ok = 1
     let valid = valid + 1
+    if $pm_now < pm_worst
+      let pm_worst = $pm_now
+      let ugf_worst = $ugf_now/1e6
+    end
+    if $gain_now < gain_worst
+      let gain_worst = $gain_now
+    end
   end
 end
 
+setplot const
 if valid = 2
   echo "pm_deg = $&pm_worst"
   echo "ugf_mhz = $&ugf_worst"

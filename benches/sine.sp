@@ -1,0 +1,22 @@
+whole modulator converting a -6 dBFS sine at fs/256
+.include circuits/bias.sp
+.include circuits/ota1.sp
+.include circuits/sc1.sp
+.include circuits/trim.sp
+.include circuits/ota2.sp
+.include circuits/sc2.sp
+.include circuits/comparator.sp
+.include circuits/clkgen.sp
+.include circuits/refsel.sp
+.include circuits/int1.sp
+.include circuits/int2.sp
+.include circuits/olenta_core.sp
+.include benches/core_rig.sp
+.param amp=0.45 fin=3906.25 rstcycles=3
+
+.control
+set num_threads=1
+tran 2n 304u
+wrdata bs.txt v(bs)
+.endc
+.end

@@ -1,0 +1,41 @@
+.subckt clkgen CLK RST_N P1 P1B P1D P1DB P2 P2B P2D P2DB CMPCLK RST VDD VSS
+
+* NON-OVERLAP CORE
+* P1DB and P2DB are the slow nodes. Their MIM loads set t_d on the rising edge and most of
+* t_no on the falling edge, so every phase output still comes from a restoring gate.
+xclkb CLK VSS VSS VDD VDD clkb sky130_fd_sc_hd__inv_1
+xp1db CLK P2DB VSS VSS VDD VDD P1DB sky130_fd_sc_hd__nand2_1 $ weak drive on purpose
+xp2db clkb P1DB VSS VSS VDD VDD P2DB sky130_fd_sc_hd__nand2_1 $ weak drive on purpose
+xd1 P1DB VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ delay load, t_d >= 3 ns at ff_hot
+xd2 P2DB VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ delay load, t_no >= 5 ns at ff_hot
+
+* DELAYED PHASES
+xp1d P1DB P2D VSS VSS VDD VDD P1D sky130_fd_sc_hd__nor2_1 $ 250 fF of switch gates
+xp2d P2DB P1D VSS VSS VDD VDD P2D sky130_fd_sc_hd__nor2_1 $ 250 fF of switch gates
+
+* MAIN PHASES
+* P1 and P2 fall straight from CLK and rise only once the other delayed phase has fallen.
+xp1 clkb P1DB VSS VSS VDD VDD P1 sky130_fd_sc_hd__nor2_1 $ 250 fF of switch gates
+xp2 CLK P2DB VSS VSS VDD VDD P2 sky130_fd_sc_hd__nor2_1 $ 250 fF of switch gates
+xp1b P1 VSS VSS VDD VDD P1B sky130_fd_sc_hd__inv_1 $ 250 fF of switch gates
+xp2b P2 VSS VSS VDD VDD P2B sky130_fd_sc_hd__inv_1 $ 250 fF of switch gates
+
+* COMPARATOR CLOCK AND RESET
+* CMPCLK has its own inverter because two ports can't share a net without an element.
+xcmp P1 VSS VSS VDD VDD CMPCLK sky130_fd_sc_hd__inv_1 $ comparator clock, about 5 fF
+xrst RST_N VSS VSS VDD VDD RST sky130_fd_sc_hd__inv_1 $ reset switch gates
+
+* WIRE LOADS
+cw1 clkb VSS 2f $ local
+cw2 P1DB VSS 5f $ to sc1, sc2 and refsel
+cw3 P2DB VSS 5f $ to sc1, sc2 and refsel
+cw4 P1D VSS 5f $ to sc1, sc2 and refsel
+cw5 P2D VSS 5f $ to sc1, sc2 and refsel
+cw6 P1 VSS 5f $ to sc1, sc2, ota1, ota2
+cw7 P2 VSS 5f $ to sc1, sc2, ota1, ota2, refsel
+cw8 P1B VSS 5f $ to sc1, sc2, ota1, ota2
+cw9 P2B VSS 5f $ to sc1, sc2, ota1, ota2
+cw10 CMPCLK VSS 3f $ to the comparator
+cw11 RST VSS 5f $ to sc1 and sc2
+
+.ends

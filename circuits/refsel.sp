@@ -1,0 +1,31 @@
+.subckt refsel Y YB P1D P1DB P2 P2D P2DB RST_N SP1P SN1P SP1M SN1M SPD2P SND2P SPD2M SND2M BS VDD VSS
+
+* BIT LATCH
+* Transparent while P2 is high, so BS follows the new bit early in P2 and holds through P1.
+xlatch Y P2 RST_N VSS VSS VDD VDD BS ylb sky130_fd_sc_hd__dlrbp_1 $ BS 20 fF plus two gates
+
+* CS1 SELECTS
+xsp1p Y P2D VSS VSS VDD VDD SP1P sky130_fd_sc_hd__nand2_1 $ 30 fF switch gate
+xsn1p Y P2DB VSS VSS VDD VDD SN1P sky130_fd_sc_hd__nor2_1 $ 30 fF switch gate
+xsp1m YB P2D VSS VSS VDD VDD SP1M sky130_fd_sc_hd__nand2_1 $ 30 fF switch gate
+xsn1m YB P2DB VSS VSS VDD VDD SN1M sky130_fd_sc_hd__nor2_1 $ 30 fF switch gate
+
+* CD2 SELECTS
+xspd2p BS P1D VSS VSS VDD VDD SPD2P sky130_fd_sc_hd__nand2_1 $ 30 fF switch gate
+xsnd2p BS P1DB VSS VSS VDD VDD SND2P sky130_fd_sc_hd__nor2_1 $ 30 fF switch gate
+xspd2m ylb P1D VSS VSS VDD VDD SPD2M sky130_fd_sc_hd__nand2_1 $ 30 fF switch gate
+xsnd2m ylb P1DB VSS VSS VDD VDD SND2M sky130_fd_sc_hd__nor2_1 $ 30 fF switch gate
+
+* WIRE LOADS
+cw1 ylb VSS 2f $ local
+cw2 SP1P VSS 3f $ to sc1
+cw3 SN1P VSS 3f $ to sc1
+cw4 SP1M VSS 3f $ to sc1
+cw5 SN1M VSS 3f $ to sc1
+cw6 SPD2P VSS 3f $ to sc2
+cw7 SND2P VSS 3f $ to sc2
+cw8 SPD2M VSS 3f $ to sc2
+cw9 SND2M VSS 3f $ to sc2
+cw10 BS VSS 5f $ to the logic and the pin
+
+.ends

@@ -1,0 +1,120 @@
+Design review of the architecture
+=================================
+
+The plan was reviewed before any design work by readers who had only the
+requirements and the plan. Each finding below was worked out by hand on a
+concrete case. The table keeps the failing case, its severity, the fix that
+was taken and the test or run that covers it now. A run named here is part of
+``signoff run signoff/olenta.toml`` unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A sign-only binary search leaves up to a whole LSB. With a 0.43 mV LSB the
+       residual reaches 0.53 mV over a sweep of offsets, above 0.5 mV.
+     - serious
+     - A seventh window counts the neighbouring code and keeps the code with the
+       smaller sum. Windows of 32768 cycles.
+     - pending: the calibration logic and the model's residual row (signoff/pending,
+       ``olenta:spec:residual_offset``).
+   * - 2
+     - With a 0.43 mV LSB the smaller end of the trim range is 13.3 mV, and 12.0 mV
+       with a 10 % ratio spread, so the 12 mV row has no margin.
+     - serious
+     - Nominal LSB 0.48 mV behind a 37 fF bridge capacitor.
+     - ``trim`` bench, row ``trim_range`` at every corner.
+   * - 3
+     - A transmission gate at 0.9 V is nearly off at 1.62 V, slow, -40 C (about
+       30 kOhm for 5/0.15 with 10/0.15), so resetting S1 to VCM misses the phase.
+     - serious
+     - S1 is reset to VREFN by lvt NMOS switches. The input gates are 30/0.15 lvt
+       with 60/0.15 PMOS. The lvt input pair keeps VCMI low.
+     - ``ron`` bench at ss_cold with its plot and the project's row ``ron_rc``
+       (R_on times C at most 30 ns), ``settling`` at ss_cold.
+   * - 4
+     - In one-phase benches the capacitor-only nodes float, so the phase margin and
+       the noise can be computed around a wrong bias with no error.
+     - serious
+     - Bench-only DC paths hold G1, S1 and the CMFB lines at their levels. The
+       benches print the G1 and O1 common-mode checks and print no figure when one
+       fails. The margin is the worse of the P1 and P2 loops.
+     - ``ota1_loop``, ``ota2_loop`` and ``noise`` benches.
+   * - 5
+     - Sampled white noise was multiplied by 2/OSR instead of 1/OSR, and the OTA noise
+       held on C_DS at the end of P1 was left out.
+     - serious
+     - 1/OSR. The noise bench prints the CDS-shaped part, the kT/C part and the
+       sampled OTA noise of both phases, and their root sum of squares.
+     - ``noise`` bench at every corner, and ``tests/test_noise.py`` on a white
+       sequence of known variance.
+   * - 6
+     - The first plan's whole-modulator runs cost 150 to 570 core-minutes, beyond
+       30 minutes of CI on 8 cores.
+     - serious
+     - Short runs (dc 200 cycles, sine 300, start-up 60, power 30), clkgen and refsel
+       within 20 cells, seconds per cycle measured.
+     - Seconds per cycle and the CI wall time in the README.
+   * - 7
+     - A sine fit on raw bits over 540 cycles is off by up to 0.9 % FS on an ideal
+       modulator, against a 1 % row.
+     - minor
+     - sinc3 with M = 16, its gain corrected, then the fit.
+     - ``tests/test_sinefit.py`` on an ideal-modulator bitstream, and the ``sine``
+       bench.
+   * - 8
+     - A NAND SR latch flips Y while P1D still enables the Cd2 selects, so both
+       reference switches of Cd2 conduct for a gate delay.
+     - minor
+     - The Cd2 selects come from a copy of Y latched in P2.
+     - ``refsel`` block bench (no overlap), outside sign-off.
+   * - 9
+     - nfet_01v8 input pairs leave about 0.11 V for the OTA2 tail at ss_cold.
+     - minor
+     - nfet_01v8_lvt input pairs in both OTAs.
+     - ``ota2_loop`` and ``cmfb2`` at ss_cold.
+   * - 10
+     - With a fixed bias current gm falls hot, so settling at ss, 1.62 V, 85 C, which no
+       CI corner visits, is about 1.5 times slower.
+     - minor
+     - A crossing run at ss, 1.62 V, 85 C with a 350 ns budget.
+     - pending: the crossing runs come with the corner work.
+
+Second review
+-------------
+
+A second reading of the plan and the requirements gave two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The trim polarity was not stated. A VREFP unit on the P side subtracts from the
+       input, so a wiring that reads naturally makes a higher code lower the density,
+       and a search that clears the bit on a positive sum then walks to code 0 with
+       about 20 mV left, while every magnitude row still passes.
+     - serious
+     - TRIM + 1 raises the input-referred offset by one LSB, so a positive sum clears
+       the bit under test. The M array follows TRIM and the P array its complement.
+     - ``trim`` bench measures signed shifts (codes 32, 33, 0 and 63), prints the
+       signed step for the model, and prints no range when a sign is wrong.
+   * - 12
+     - A bitstream that sticks halfway through the seventh window still holds both
+       values in that window, so no all-equal window aborts the search and CAL_DONE
+       rises on a dead bitstream.
+     - serious
+     - The search also aborts when BS keeps one value for 64 cycles in any window.
+     - pending: the calibration logic, with a cocotb case that stops BS midway through
+       the seventh window (signoff/pending, ``cal_stuck_bitstream``).

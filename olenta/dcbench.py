@@ -1,0 +1,82 @@
+import os
+import subprocess
+import sys
+
+from olenta.bitstream import sample_bits
+from olenta.decimate import density
+
+FULL_SCALE = 0.9
+FS = 1e6
+RESET_CYCLES = 3
+SKIP = 50
+LENGTH = 150
+INPUTS = {'minus_half': -0.45, 'zero': 0.0, 'plus_half': 0.45}
+
+DECK = """whole modulator at a DC input of {u} V
+.include {header}
+.include {netlist}
+.include {root}/circuits/int1.sp
+.include {root}/circuits/int2.sp
+.include {root}/circuits/olenta_core.sp
+.include {root}/benches/core_rig.sp
+.param ud={u} rstcycles={reset}
+.control
+set num_threads=1
+tran 2n {stop}u
+wrdata bs.txt v(bs)
+.endc
+.end
+"""
+
+
+def run_all(header, netlist, run_dir, root):
+    jobs = {}
+    for name, u in INPUTS.items():
+        folder = os.path.join(run_dir, name)
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, 'dc.sp'), 'w') as deck:
+            deck.write(DECK.format(u=u, header=header, netlist=netlist, root=root,
+                                   reset=RESET_CYCLES, stop=RESET_CYCLES + SKIP + LENGTH + 1))
+        log = open(os.path.join(folder, 'run.log'), 'w')
+        jobs[name] = (folder, subprocess.Popen(['ngspice', '-b', 'dc.sp'], cwd=folder,
+                                               stdout=log, stderr=subprocess.STDOUT), log)
+    for folder, process, log in jobs.values():
+        process.wait()
+        log.close()
+    return {name: (folder, process.returncode) for name, (folder, process, log) in jobs.items()}
+
+
+def main():
+    try:
+        header = os.environ['SIGNOFF_HEADER']
+        netlist = os.environ['SIGNOFF_NETLIST']
+        run_dir = os.environ['SIGNOFF_DIR']
+        vdd = float(os.environ['SIGNOFF_VDD'])
+    except KeyError as missing:
+        print(f"dc: {missing} is not set", file=sys.stderr)
+        return 1
+
+    results = run_all(header, netlist, run_dir, os.getcwd())
+    failed = False
+    for name, (folder, code) in results.items():
+        if code != 0:
+            print(f"dc: ngspice failed at {name} with code {code}", file=sys.stderr)
+            failed = True
+            continue
+
+        # BS is latched in P2, so it is read 50 ns before each CLK rising edge.
+        try:
+            bits = sample_bits(os.path.join(folder, 'bs.txt'), vdd, FS,
+                               RESET_CYCLES * 1e-6 + 0.95e-6, SKIP + LENGTH)
+        except (OSError, ValueError) as error:
+            print(f"dc: {name}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        value = density(bits, SKIP, LENGTH)
+        print(f"density_{name} = {value:.6f}")
+        print(f"error_pct = {100 * abs(value - INPUTS[name] / FULL_SCALE):.6f}")
+    return 1 if failed else 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())
