@@ -1,15 +1,17 @@
 .subckt clkgen CLK RST_N P1 P1B P1D P1DB P2 P2B P2D P2DB CMPCLK RST VDD VSS
 
 * NON-OVERLAP CORE
-* P1DB and P2DB are the slow nodes. Their MIM loads set t_d on the rising edge and most of
-* t_no on the falling edge, so every phase output still comes from a restoring gate.
+* P1DB and P2DB are slowed on purpose. Their rising edge sets t_d and their falling edge
+* most of t_no, and every other phase output is restored by a gate after them.
 xclkb CLK VSS VSS VDD VDD clkb sky130_fd_sc_hd__inv_1
-xp1db CLK P2DB VSS VSS VDD VDD P1DB sky130_fd_sc_hd__nand2_1 $ weak drive on purpose
-xp2db clkb P1DB VSS VSS VDD VDD P2DB sky130_fd_sc_hd__nand2_1 $ weak drive on purpose
+xp1db CLK P2DB VSS VSS VDD VDD P1DB sky130_fd_sc_hd__nand2_1 $ smallest drive, slow node
+xp2db clkb P1DB VSS VSS VDD VDD P2DB sky130_fd_sc_hd__nand2_1 $ smallest drive, slow node
 xd1 P1DB VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ delay load, t_d >= 3 ns at ff_hot
 xd2 P2DB VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ delay load, t_no >= 5 ns at ff_hot
 
 * DELAYED PHASES
+* The NOR pair switches P1D off early on the slow edge and on late, and keeps P1D and P2D
+* from being high together.
 xp1d P1DB P2D VSS VSS VDD VDD P1D sky130_fd_sc_hd__nor2_1 $ 250 fF of switch gates
 xp2d P2DB P1D VSS VSS VDD VDD P2D sky130_fd_sc_hd__nor2_1 $ 250 fF of switch gates
 

@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+import time
 
 from olenta.bitstream import sample_bits
 from olenta.decimate import density
@@ -31,6 +32,7 @@ wrdata bs.txt v(bs)
 
 def run_all(header, netlist, run_dir, root):
     jobs = {}
+    start = time.monotonic()
     for name, u in INPUTS.items():
         folder = os.path.join(run_dir, name)
         os.makedirs(folder, exist_ok=True)
@@ -43,7 +45,8 @@ def run_all(header, netlist, run_dir, root):
     for folder, process, log in jobs.values():
         process.wait()
         log.close()
-    return {name: (folder, process.returncode) for name, (folder, process, log) in jobs.items()}
+    seconds = time.monotonic() - start
+    return {name: (folder, process.returncode) for name, (folder, process, log) in jobs.items()}, seconds
 
 
 def main():
@@ -56,7 +59,9 @@ def main():
         print(f"dc: {missing} is not set", file=sys.stderr)
         return 1
 
-    results = run_all(header, netlist, run_dir, os.getcwd())
+    results, seconds = run_all(header, netlist, run_dir, os.getcwd())
+    cycles = RESET_CYCLES + SKIP + LENGTH + 1
+    print(f"seconds_per_cycle = {seconds / cycles:.3f}")
     failed = False
     for name, (folder, code) in results.items():
         if code != 0:
