@@ -3,6 +3,9 @@ OTA2 CMFB recovery from a 100 mV common-mode step on the int2 outputs
 .include circuits/ota2.sp
 .include circuits/sc2.sp
 .include circuits/int2.sp
+.include circuits/clkgen.sp
+.include circuits/comparator.sp
+.include circuits/refsel.sp
 
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}
@@ -18,42 +21,22 @@ RREFN vrefns vrefn 100
 CREFN vrefn 0 10n
 XBIAS ibias vcmi vbn1 vbnc1 vbpc1 vbp1 ib2 vrefp vrefn vdd 0 bias
 
-* CLOCK PHASES
-* 1 MHz, P1 first. The delayed phases fall 10 ns after their phase, with 10 ns between
-* a delayed phase falling and the other phase rising.
-VP1 p1s 0 pulse(0 {vdd} 2n 2n 2n 476n 1u)
-VP1B p1bs 0 pulse({vdd} 0 2n 2n 2n 476n 1u)
-VP1D p1ds 0 pulse(0 {vdd} 2n 2n 2n 486n 1u)
-VP1DB p1dbs 0 pulse({vdd} 0 2n 2n 2n 486n 1u)
-VP2 p2s 0 pulse(0 {vdd} 502n 2n 2n 476n 1u)
-VP2B p2bs 0 pulse({vdd} 0 502n 2n 2n 476n 1u)
-VP2D p2ds 0 pulse(0 {vdd} 502n 2n 2n 486n 1u)
-VP2DB p2dbs 0 pulse({vdd} 0 502n 2n 2n 486n 1u)
-RP1 p1s p1 100
-RP1B p1bs p1b 100
-RP1D p1ds p1d 100
-RP1DB p1dbs p1db 100
-RP2 p2s p2 100
-RP2B p2bs p2b 100
-RP2D p2ds p2d 100
-RP2DB p2dbs p2db 100
-
-* REFERENCE SELECTS
-* YL alternates from cycle to cycle, so x2 stays near zero with x1 = 0.
-VSPP spps 0 pulse({vdd} 0 2n 2n 2n 486n 2u)
-VSNM snms 0 pulse(0 {vdd} 2n 2n 2n 486n 2u)
-VSNP snps 0 pulse(0 {vdd} 1002n 2n 2n 486n 2u)
-VSPM spms 0 pulse({vdd} 0 1002n 2n 2n 486n 2u)
-RSPP spps spd2p 100
-RSNP snps snd2p 100
-RSPM spms spd2m 100
-RSNM snms snd2m 100
-
-* RESET FOR THE FIRST TWO CYCLES
-VRST rsts 0 pwl(0 {vdd} 1.99u {vdd} 1.992u 0)
+* CLOCK AND RESET
+* Reset is held for the first two cycles.
+VCLK clks 0 pulse(0 {vdd} 2n 2n 2n 498n 1u)
+RCLK clks clk 100
 VRSTN rstns 0 pwl(0 0 1.99u 0 1.992u {vdd})
-RRST rsts rst 100
 RRSTN rstns rst_n 100
+XCLK clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db cmpclk rst vdd 0 clkgen
+
+* BIT
+* Y alternates from cycle to cycle, changing early in P2 as the comparator's would, so x2
+* stays near zero with x1 = 0 and every pattern repeats after two cycles.
+VY ys 0 pulse(0 {vdd} 520n 2n 2n 998n 2u)
+VYB ybs 0 pulse({vdd} 0 520n 2n 2n 998n 2u)
+RY ys y 100
+RYB ybs yb 100
+XREF y yb p1d p1db p2 p2d p2db rst_n sp1p sn1p sp1m sn1m spd2p snd2p spd2m snd2m bs vdd 0 refsel
 
 * FIRST INTEGRATOR OUTPUT
 VO1P o1ps 0 0.9
@@ -64,9 +47,8 @@ RO1M o1ms o1m 2k
 XINT o1p o1m o2p o2m vcm vrefp vrefn ib2 p1 p1b p1d p1db p2 p2b p2d p2db
 + spd2p snd2p spd2m snd2m rst rst_n vdd 0 int2
 
-* COMPARATOR INPUT AND WIRING
-CLP o2p 0 25f
-CLM o2m 0 25f
+* COMPARATOR
+XCMP o2p o2m cmpclk cmpy cmpyb vdd 0 comparator
 
 * COMMON-MODE STEP
 .param tstep = 19.25u
@@ -75,6 +57,7 @@ RSTEP stps stp 100
 CSTP stp o2p 0.2p
 CSTM stp o2m 0.2p
 
+* The output CM wanders by a millivolt from cycle to cycle at the default reltol.
 .option reltol=1e-4
 
 .control
@@ -86,6 +69,8 @@ linearize cmout
 
 * Recovery is judged against the settled waveform of the two cycles before the step,
 * repeated, because the clock edges kick the output CM by tens of mV in every cycle.
+* Samples are 1 ns apart and n0 is tstep. The last window must stay inside the band, so a
+* recovery longer than 8 us prints no figure.
 let period = 2000
 let n0 = 19250
 let windows = 5

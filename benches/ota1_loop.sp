@@ -90,7 +90,12 @@ foreach phase 1 0
   op
   let g1cm = (v(g1r)+v(g1rm))/2 - v(vcmi)
   let o1cm = (v(o1p)+v(o1m))/2 - v(vcm)
-  echo "bias check, phase $phase: G1 - VCMI = $&g1cm V, O1 CM - VCM = $&o1cm V"
+  let leak = abs(i(lg1p)) + abs(i(lg1m))
+  echo "bias check, phase $phase: G1 - VCMI = $&g1cm V, O1 CM - VCM = $&o1cm V, DC path current $&leak A"
+  if leak > 1e-8
+    echo "bias check failed: something other than leakage holds G1 away from VCMI"
+    let const.fail = 1
+  end
   if abs(g1cm) > 0.01
     echo "bias check failed: G1 is not within 10 mV of VCMI"
     let const.fail = 1

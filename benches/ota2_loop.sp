@@ -2,6 +2,7 @@ OTA2 differential loop gain in the P1 and P2 configurations of int2
 .include circuits/bias.sp
 .include circuits/ota2.sp
 .include circuits/sc2.sp
+.include circuits/comparator.sp
 
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}
@@ -25,6 +26,7 @@ VP1B p1bs 0 {(1-ph)*vdd}
 VP2 p2s 0 {(1-ph)*vdd}
 VP2B p2bs 0 {ph*vdd}
 VSPP spps 0 {(1-ph)*vdd}
+VSNP snps 0 0
 VSPM spms 0 {vdd}
 VSNM snms 0 {ph*vdd}
 VRST rsts 0 0
@@ -38,7 +40,7 @@ RP2D p2s p2d 100
 RP2B p2bs p2b 100
 RP2DB p2bs p2db 100
 RSPP spps spd2p 100
-RSNP rsts snd2p 100
+RSNP snps snd2p 100
 RSPM spms spd2m 100
 RSNM snms snd2m 100
 RRST rsts rst 100
@@ -59,9 +61,12 @@ VINJM g2mo g2m dc 0 ac 0.5 180
 IINJP 0 g2p dc 0 ac 0
 IINJM 0 g2m dc 0 ac 0 180
 
-* COMPARATOR INPUT AND WIRING
-CLP o2p 0 25f
-CLM o2m 0 25f
+* COMPARATOR
+* CMPCLK is held low in both configurations, because a decided StrongARM has no symmetric
+* operating point.
+VCMPCLK cmpclks 0 0
+RCMPCLK cmpclks cmpclk 100
+XCMP o2p o2m cmpclk y yb vdd 0 comparator
 
 * DC PATHS FOR CAPACITOR-ONLY NODES
 * Each is a bench inductor, a short at DC and more than 60 TOhm at 10 Hz, because junction
@@ -77,6 +82,7 @@ LDCMC cmcref xota.cmc 1e12
 
 .control
 set num_threads=1
+save v(g2p) v(g2m) v(g2po) v(g2mo) v(o2p) v(o2m) v(vcm) i(vinjp) i(vinjm)
 let pm_worst = 1000
 let ugf_worst = 0
 let gain_worst = 1000
