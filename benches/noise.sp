@@ -99,6 +99,10 @@ let g1cm = (v(g1p)+v(g1m))/2 - v(vcmi)
 let o1cm = (v(o1p)+v(o1m))/2 - v(vcm)
 let leak = abs(i(lg1p)) + abs(i(lg1m))
 echo "bias check, P2: G1 - VCMI = $&g1cm V, O1 CM - VCM = $&o1cm V, DC path current $&leak A"
+if abs(g1cm) > 0.01
+  echo "bias check failed: G1 is not within 10 mV of VCMI"
+  let const.fail = 1
+end
 if abs(o1cm) > 0.01
   echo "bias check failed: O1 common mode is not within 10 mV of VCM"
   let const.fail = 1
@@ -116,16 +120,24 @@ wrdata noise_density.txt inoise_spectrum
 noise v(s1p,s1m) vid dec 20 1k 10g
 echo "p2_sampled_v = $&onoise_total"
 
-* P1: the OTA noise that C_DS keeps at the end of P1
+* P1: the OTA noise that C_DS keeps at the end of P1, with the input switches on
 alterparam ph=1
-alterparam vp1d=0
 reset
 op
 let g1cm = (v(g1p)+v(g1m))/2 - v(vcmi)
 let o1cm = (v(o1p)+v(o1m))/2 - v(vcm)
-echo "bias check, P1: G1 - VCMI = $&g1cm V, O1 CM - VCM = $&o1cm V"
+let leak = abs(i(lg1p)) + abs(i(lg1m))
+echo "bias check, P1: G1 - VCMI = $&g1cm V, O1 CM - VCM = $&o1cm V, DC path current $&leak A"
+if abs(g1cm) > 0.01
+  echo "bias check failed: G1 is not within 10 mV of VCMI"
+  let const.fail = 1
+end
 if abs(o1cm) > 0.01
   echo "bias check failed: O1 common mode is not within 10 mV of VCM"
+  let const.fail = 1
+end
+if leak > 1e-8
+  echo "bias check failed: something other than leakage holds G1 away from VCMI"
   let const.fail = 1
 end
 noise v(g1p,g1m) vid dec 20 1k 10g

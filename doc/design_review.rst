@@ -73,7 +73,8 @@ was taken and the test or run that covers it now. A run named here is part of
        reference switches of Cd2 conduct for a gate delay.
      - minor
      - The Cd2 selects come from a copy of Y latched in P2.
-     - ``refsel`` block bench (no overlap), outside sign-off.
+     - ``refsel`` bench, the project's rows ``refsel_overlap`` (no overlap) and
+       ``refsel_bits`` at every corner.
    * - 9
      - nfet_01v8 input pairs leave about 0.11 V for the OTA2 tail at ss_cold.
      - minor

@@ -41,11 +41,14 @@ the above) are only included by benches.
 - Y is high when O2P is above O2M at the decision. BS is a copy of Y latched in P2,
   reset to 0 by RST_N, valid at the rising edge of CLK.
 - Reference selects for Cs1, from refsel: SP1P = NAND(Y, P2D) drives the PMOS from the
-  P-side bottom plate to VREFP, SN1P = NOR(Y, P2DB) the NMOS to VREFN; SP1M and SN1M
-  are the same with YB. So Y = 1 subtracts full scale from the input.
+  P-side bottom plate to VREFP, SN1P = NOR(Y, P2DB) the NMOS to VREFN. The M-side
+  selects are their complements (SP1M = NOT SN1P, SN1M = NOT SP1P), which equal the
+  same gates with YB, so refsel leaves its YB input unused. Y = 1 subtracts full scale
+  from the input.
 - Reference selects for Cd2 come from YL, the copy of Y latched while P2 is high:
-  SPD2P = NAND(YL, P1D), SND2P = NOR(YL, P1DB), SPD2M and SND2M the same with YL
-  inverted.
+  SPD2P = NAND(YL, P1D), SND2P = NOR(YL, P1DB), and the M side their complements.
+- CMPCLK is the inverse of P1 and rises 0.2 to 0.8 ns after P1 falls. P1D and P2D rise
+  about 0.4 ns before P1 and P2.
 - IB2 is a 10 uA current that bias sources into ota2, which builds its own gate biases
   from it.
 - TRIM is offset binary with a reset value of 32. TRIM + 1 raises the input-referred
