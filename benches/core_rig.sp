@@ -1,4 +1,3 @@
-* core_rig: olenta_core with its bench sources, for the whole-modulator runs
 * The deck that includes this file has already loaded the blocks and olenta_core.
 
 * STIMULUS PARAMETERS

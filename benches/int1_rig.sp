@@ -1,4 +1,3 @@
-* int1_rig: the first integrator clocked by clkgen, driven by refsel, loaded by int2
 .include circuits/bias.sp
 .include circuits/ota1.sp
 .include circuits/sc1.sp

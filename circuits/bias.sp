@@ -1,4 +1,3 @@
-* bias: reference mirror, cascode gates, VCMI replica, reference decoupling
 .subckt bias IBIAS VCMI VBN1 VBNC1 VBPC1 VBP1 IB2 VREFP VREFN VDD VSS
 
 * REFERENCE MIRROR

@@ -1,4 +1,3 @@
-* int1: first integrator, ota1 with its switches, capacitors and trim array
 .subckt int1 INP INM O1P O1M VCM VREFP VREFN VCMI VBN1 VBNC1 VBPC1 VBP1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + CAL_SHORT RST RST_N P1 P1B P1D P1DB P2 P2B P2D P2DB SP1P SN1P SP1M SN1M VDD VSS
 XOTA G1P G1M O1P O1M VCM VBN1 VBNC1 VBPC1 VBP1 CMC P1 P1B P2 P2B VDD VSS ota1

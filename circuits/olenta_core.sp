@@ -1,4 +1,3 @@
-* olenta_core: the whole modulator, from input pins to bitstream
 .subckt olenta_core INP INM VCM VREFP VREFN IBIAS CLK RST_N CAL_SHORT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + BS VDD VSS
 XB IBIAS VCMI VBN1 VBNC1 VBPC1 VBP1 IB2 VREFP VREFN VDD VSS bias

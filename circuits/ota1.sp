@@ -1,4 +1,3 @@
-* ota1: telescopic cascode OTA with switched-capacitor CMFB
 .subckt ota1 G1P G1M O1P O1M VCM VBN1 VBNC1 VBPC1 VBP1 CMC P1 P1B P2 P2B VDD VSS
 
 * TAIL AND INPUT PAIR

@@ -1,4 +1,3 @@
-* sc1: switches and capacitors of the first integrator
 .subckt sc1 INP INM VCM VREFP VREFN VCMI S1P S1M G1P G1M O1P O1M P1 P1B P1D P1DB P2 P2B P2D P2DB SP1P SN1P SP1M SN1M CAL_SHORT RST RST_N VDD VSS
 
 * SAMPLE ENABLES

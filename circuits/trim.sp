@@ -1,4 +1,3 @@
-* trim: 6-bit offset trim behind a bridge capacitor
 .subckt trim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 S1P S1M VREFP VREFN P1 P1B P2 P2B VDD VSS
 
 * BIT COMPLEMENTS
