@@ -1,4 +1,4 @@
-OTA1 common-mode feedback recovery from a common-mode step on the outputs
+OTA1 CMFB recovery from a common-mode step of more than 100 mV on the int1 outputs
 .include benches/int1_rig.sp
 .param ud=0 rstcycles=3 yalt=1
 .param tstep=10.75u
@@ -13,6 +13,12 @@ cstm stepx o1m 0.2p
 set num_threads=1
 tran 2n 30u
 let cm = (v(o1p)+v(o1m))/2
+* A failed measure keeps its sentinel, and then no figure is printed.
+let lost = 0
+let cm_before = -1e30
+let cm_peak = -1e30
+let cm_p1 = -1e30
+let cm_p2 = -1e30
 meas tran cm_before find cm at=10.7u
 meas tran cm_peak max cm from=10.75u to=11u
 let cm_step_mv = 1000*(cm_peak - cm_before)
@@ -25,7 +31,11 @@ let t_last = 10.75u
 let k = 0
 while k < 38
   let t = 11.49u + k*0.5u
+  let cmk = -1e30
   meas tran cmk find cm at=$&t
+  if cmk < -1e29
+    let lost = lost + 1
+  end
   let settled = cm_p1
   if k - 2*floor(k/2) > 0
     let settled = cm_p2
@@ -36,6 +46,14 @@ while k < 38
   let k = k + 1
 end
 let recovery_us = (t_last + 0.5u - 10.75u)*1e6
-echo "recovery_us = $&recovery_us"
+if (lost = 0) & (cm_before > -1e29) & (cm_peak > -1e29) & (cm_p1 > -1e29) & (cm_p2 > -1e29)
+  if cm_step_mv > 100
+    echo "recovery_us = $&recovery_us"
+  else
+    echo "the step put less than 100 mV on the outputs: no recovery reported"
+  end
+else
+  echo "a common-mode sample was not measured: no recovery reported"
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-OTA2 CMFB recovery from a 100 mV common-mode step on the int2 outputs
+OTA2 CMFB recovery from a common-mode step of more than 100 mV on the int2 outputs
 .include circuits/bias.sp
 .include circuits/ota2.sp
 .include circuits/sc2.sp
@@ -52,7 +52,7 @@ XCMP o2p o2m cmpclk cmpy cmpyb vdd 0 comparator
 
 * COMMON-MODE STEP
 .param tstep = 19.25u
-VSTEP stps 0 pwl(0 0 {tstep} 0 {tstep + 2n} 0.1)
+VSTEP stps 0 pwl(0 0 {tstep} 0 {tstep + 2n} 0.4)
 RSTEP stps stp 100
 CSTP stp o2p 0.2p
 CSTM stp o2m 0.2p
@@ -95,8 +95,8 @@ echo "cmfb2: drift before the step $&drift_mv mV, peak CM error $&peak_mv mV"
 if drift > 0.001
   echo "cmfb2: output CM not settled before the step, no recovery printed"
 else
-  if peak < 0.02
-    echo "cmfb2: the step did not reach the outputs, no recovery printed"
+  if peak < 0.1
+    echo "cmfb2: the step put less than 100 mV on the outputs, no recovery printed"
   else
     if last > (windows - 1)*period
       echo "cmfb2: output CM still outside 5 mV at the end, no recovery printed"

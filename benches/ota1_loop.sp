@@ -108,10 +108,17 @@ foreach phase 1 0
   let loop = -(v(g1r)-v(g1rm))/(v(g1p)-v(g1m))
   let loopdb = db(loop)
   let loopph = 180/pi*cph(loop)
+  let gain = -1e30
+  let ugf = -1e30
+  let phu = -1e30
   meas ac gain find loopdb at=1k
   meas ac ugf when loopdb=0 fall=1
   meas ac phu find loopph when loopdb=0 fall=1
   let pm = 180 + phu
+  if (gain < -1e29) | (ugf < -1e29) | (phu < -1e29)
+    echo "phase $phase: the unity-gain point was not found"
+    let const.fail = 1
+  end
   echo "phase $phase: gain $&gain dB, unity gain at $&ugf Hz, margin $&pm deg"
   set pmv = "$&pm"
   set ugv = "$&ugf"

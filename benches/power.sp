@@ -23,11 +23,18 @@ let supply = -v(vdd)*i(vdd) - (v(vdd)-v(ibias))*10u
 let refs = -v(vrpx)*i(vrp) - v(vrnx)*i(vrn) - v(vcmx)*i(vcm)
 let inputs = -v(inpx)*i(vip) - v(inmx)*i(vim) - v(clkx)*i(vclk)
 let total = supply + refs + inputs
+* A failed measure keeps its sentinel, and then no figure is printed.
+let power_w = -1e30
+let refs_w = -1e30
 meas tran power_w avg total from=10u to=30u
 meas tran refs_w avg refs from=10u to=30u
 let power_mw = power_w*1000
 let refs_mw = refs_w*1000
-echo "power_mw = $&power_mw"
-echo "refs_mw = $&refs_mw"
+if (power_w > -1e29) & (refs_w > -1e29)
+  echo "power_mw = $&power_mw"
+  echo "refs_mw = $&refs_mw"
+else
+  echo "the mean power was not measured: no power reported"
+end
 .endc
 .end

@@ -9,6 +9,10 @@ set num_threads=1
 tran 0.5n 5.2u
 let x1 = v(o1p)-v(o1m)
 let half = vdd/2
+let t_p1 = -1
+let t_start = -1
+let t_stop = -1
+let t_settle = -1
 meas tran t_p1 when v(p1)=half fall=1 from=4.4u
 meas tran t_start when v(p2)=half rise=1 from=4.4u
 meas tran t_stop when v(p2)=half fall=1 from=4.6u
@@ -20,7 +24,12 @@ let band = 0.0005*abs(x_final - x_start)
 meas tran t_settle when err=$&band cross=LAST from=$&t_start to=$&t_final
 let settle_ns = (t_settle - t_start)*1e9
 let step_v = x_final - x_start
-echo "step_v = $&step_v"
-echo "settle_ns = $&settle_ns"
+* A failed measure keeps its sentinel of -1, and then no figure is printed.
+if (t_p1 > 0) & (t_start > 0) & (t_stop > 0) & (t_settle > 0)
+  echo "step_v = $&step_v"
+  echo "settle_ns = $&settle_ns"
+else
+  echo "an edge or the settling point was not found: no settling time reported"
+end
 .endc
 .end

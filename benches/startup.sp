@@ -19,6 +19,10 @@ set num_threads=1
 tran 2n 60u uic
 let cm1 = (v(xcore.o1p)+v(xcore.o1m))/2
 let cm2 = (v(xcore.o2p)+v(xcore.o2m))/2
+* A failed measure keeps its sentinel, and then no figure is printed.
+let lost = 0
+let cm1_end = -1e30
+let cm2_end = -1e30
 meas tran cm1_end find cm1 at=59.99u
 meas tran cm2_end find cm2 at=59.99u
 
@@ -27,8 +31,13 @@ let t_cm = 0
 let k = 10
 while k < 59
   let t = k*1u + 0.99u
+  let cm1_k = -1e30
+  let cm2_k = -1e30
   meas tran cm1_k find cm1 at=$&t
   meas tran cm2_k find cm2 at=$&t
+  if (cm1_k < -1e29) | (cm2_k < -1e29)
+    let lost = lost + 1
+  end
   if (abs(cm1_k - cm1_end) > 10m) | (abs(cm2_k - cm2_end) > 10m)
     let t_cm = t + 1u
   end
@@ -45,7 +54,11 @@ let t_toggle = 0
 let k = 20
 while k < 60
   let t = k*1u + 0.95u
+  let bit_k = -1e30
   meas tran bit_k find v(bs) at=$&t
+  if bit_k < -1e29
+    let lost = lost + 1
+  end
   let bit = bit_k > half
   if bit = previous
     let run = run + 1
@@ -67,7 +80,7 @@ end
 echo "cm1_end = $&cm1_end"
 echo "cm2_end = $&cm2_end"
 echo "longest_run = $&longest"
-if (changes >= 2) & (longest < 16)
+if (lost = 0) & (cm1_end > -1e29) & (cm2_end > -1e29) & (changes >= 2) & (longest < 16)
   let settle = t_cm
   if t_toggle > settle
     let settle = t_toggle
@@ -75,7 +88,7 @@ if (changes >= 2) & (longest < 16)
   let settle_us = settle*1e6
   echo "settle_us = $&settle_us"
 else
-  echo "the bitstream does not toggle after reset: no start-up time reported"
+  echo "a sample was not measured, or the bitstream does not toggle after reset: no start-up time reported"
 end
 .endc
 .end
