@@ -110,7 +110,8 @@ A second reading of the plan and the requirements gave two more cases.
      - TRIM + 1 raises the input-referred offset by one LSB, so a positive sum clears
        the bit under test. The M array follows TRIM and the P array its complement.
      - ``trim`` bench measures signed shifts (codes 32, 33, 0 and 63), prints the
-       signed step for the model, and prints no range when a sign is wrong.
+       signed step for the model, and prints no range when a sign is wrong. The
+       project's row ``trim_polarity`` holds the step from code 32 to 33 above 0.1 mV.
    * - 12
      - A bitstream that sticks halfway through the seventh window still holds both
        values in that window, so no all-equal window aborts the search and CAL_DONE
