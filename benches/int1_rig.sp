@@ -9,57 +9,14 @@
 .include circuits/clkgen.sp
 .include circuits/refsel.sp
 
-* STIMULUS PARAMETERS
-* ud is the differential input in volts. With yalt = 1 the bit alternates from the first
-* cycle after reset, otherwise it stays at ylevel. The bit moves 3 ns after CLK falls, which
-* is after P1 has fallen and before P2 rises, as the comparator's output does.
-.param ud=0 rstcycles=3 yalt=1 ylevel=0 vcal=0
-.param code=32
-.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
-.param tclk=1u trise=2n
-.param tydelay={rstcycles*tclk + tclk/2 + 3n}
-
-* SUPPLIES AND REFERENCES
-vdd vdd 0 {vdd}
-ibias vdd ibias 10u
-vrp vrpx 0 1.35
-vrn vrnx 0 0.45
-vcm vcmx 0 0.9
-rrp vrpx vrefp 100
-rrn vrnx vrefn 100
-rcm vcmx vcm 100
-crp vrefp 0 10n
-crn vrefn 0 10n
-ccm vcm 0 10n
-
-* INPUT
-vip inpx 0 {0.9+ud/2}
-vim inmx 0 {0.9-ud/2}
-rip inpx inp 500
-rim inmx inm 500
-
-* CLOCK, RESET, CALIBRATION AND TRIM
-vclk clkx 0 pulse(0 {vdd} 0 {trise} {trise} {tclk/2-trise} {tclk})
-rclk clkx clk 100
-vrstn rstnx 0 pwl(0 0 {rstcycles*tclk-20n} 0 {rstcycles*tclk-20n+trise} {vdd})
-rrstn rstnx rst_n 100
-vcal calx 0 {vcal*vdd}
-rcal calx cal 100
-vt0 t0x 0 {b0*vdd}
-vt1 t1x 0 {b1*vdd}
-vt2 t2x 0 {b2*vdd}
-vt3 t3x 0 {b3*vdd}
-vt4 t4x 0 {b4*vdd}
-vt5 t5x 0 {b5*vdd}
-rt0 t0x t0 1k
-rt1 t1x t1 1k
-rt2 t2x t2 1k
-rt3 t3x t3 1k
-rt4 t4x t4 1k
-rt5 t5x t5 1k
+.include benches/sources.sp
 
 * BIT
+* With yalt = 1 the bit alternates from the first cycle after reset, otherwise it stays at
+* ylevel. The bit moves 3 ns after CLK falls, which is after P1 has fallen and before P2
+* rises, as the comparator's output does.
+.param yalt=1 ylevel=0
+.param tydelay={rstcycles*tclk + tclk/2 + 3n}
 * Y is high in the first cycle after reset, then alternates when yalt = 1.
 vy yx 0 pulse({(1-yalt)*ylevel*vdd} {(yalt+(1-yalt)*ylevel)*vdd} {tydelay} {trise} {trise} {tclk-trise} {2*tclk})
 vyb ybx 0 pulse({(1-(1-yalt)*ylevel)*vdd} {(1-yalt-(1-yalt)*ylevel)*vdd} {tydelay} {trise} {trise} {tclk-trise} {2*tclk})

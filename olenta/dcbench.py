@@ -24,7 +24,7 @@ DECK = """whole modulator at a DC input of {u} V
 .control
 set num_threads=1
 tran 2n {stop}u
-wrdata bs.txt v(bs)
+wrdata {folder}/bs.txt v(bs)
 .endc
 .end
 """
@@ -37,10 +37,11 @@ def run_all(header, netlist, run_dir, root):
         folder = os.path.join(run_dir, name)
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, 'dc.sp'), 'w') as deck:
-            deck.write(DECK.format(u=u, header=header, netlist=netlist, root=root,
+            deck.write(DECK.format(u=u, header=header, netlist=netlist, root=root, folder=folder,
                                    reset=RESET_CYCLES, stop=RESET_CYCLES + SKIP + LENGTH + 1))
         log = open(os.path.join(folder, 'run.log'), 'w')
-        jobs[name] = (folder, subprocess.Popen(['ngspice', '-b', 'dc.sp'], cwd=folder,
+        # The rigs include project files by paths from the project root.
+        jobs[name] = (folder, subprocess.Popen(['ngspice', '-b', os.path.join(folder, 'dc.sp')], cwd=root,
                                                stdout=log, stderr=subprocess.STDOUT), log)
     for folder, process, log in jobs.values():
         process.wait()

@@ -1,0 +1,48 @@
+* STIMULUS PARAMETERS
+* ud is a differential DC input and amp a differential sine amplitude, both in volts.
+* The sine starts at the end of reset. code is the trim word.
+.param ud=0 amp=0 fin=3906.25 rstcycles=3 vcal=0 code=32
+.param tclk=1u trise=2n
+* start = 0 ramps the supply and the references up from zero over tramp.
+.param start=1 tramp=1n
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 pwl(0 {start*vdd} {tramp} {vdd})
+ibias vdd ibias 10u
+vrp vrpx 0 pwl(0 {start*1.35} {tramp} 1.35)
+vrn vrnx 0 pwl(0 {start*0.45} {tramp} 0.45)
+vcm vcmx 0 pwl(0 {start*0.9} {tramp} 0.9)
+rrp vrpx vrefp 100
+rrn vrnx vrefn 100
+rcm vcmx vcm 100
+crp vrefp 0 10n
+crn vrefn 0 10n
+ccm vcm 0 10n
+
+* INPUT
+vip inpx 0 sin({0.9+ud/2} {amp/2} {fin} {rstcycles*tclk})
+vim inmx 0 sin({0.9-ud/2} {-amp/2} {fin} {rstcycles*tclk})
+rip inpx inp 500
+rim inmx inm 500
+
+* CLOCK, RESET, CALIBRATION AND TRIM
+vclk clkx 0 pulse(0 {vdd} 0 {trise} {trise} {tclk/2-trise} {tclk})
+rclk clkx clk 100
+vrstn rstnx 0 pwl(0 0 {rstcycles*tclk-20n} 0 {rstcycles*tclk-20n+trise} {vdd})
+rrstn rstnx rst_n 100
+vcal calx 0 {vcal*vdd}
+rcal calx cal 100
+vt0 t0x 0 {b0*vdd}
+vt1 t1x 0 {b1*vdd}
+vt2 t2x 0 {b2*vdd}
+vt3 t3x 0 {b3*vdd}
+vt4 t4x 0 {b4*vdd}
+vt5 t5x 0 {b5*vdd}
+rt0 t0x t0 1k
+rt1 t1x t1 1k
+rt2 t2x t2 1k
+rt3 t3x t3 1k
+rt4 t4x t4 1k
+rt5 t5x t5 1k
