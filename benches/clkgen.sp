@@ -1,40 +1,27 @@
-* clkgen phase timing: t_d and t_no of both phases
-.include circuits/clkgen.sp
+clkgen phase timing in the whole modulator: t_d and t_no of both phases
+.include circuits/bias.sp
+.include circuits/ota1.sp
+.include circuits/sc1.sp
+.include circuits/trim.sp
+.include circuits/ota2.sp
+.include circuits/sc2.sp
 .include circuits/comparator.sp
+.include circuits/refsel.sp
+.include circuits/int1.sp
+.include circuits/int2.sp
+.include circuits/olenta_core.sp
+.include circuits/clkgen.sp
 .csparam vdd={vdd}
 
-* SUPPLY AND INPUTS
-* CLK starts high, so the comparator begins in precharge.
-vdd vdd 0 {vdd}
-vclk clk_src 0 pulse({vdd} 0 0.5u 2n 2n 498n 1u)
-rclk clk_src clk 100
-vrst rst_src 0 pwl(0 0 0.2u 0 0.202u {vdd})
-rrst rst_src rst_n 1k
-vcm cm_src 0 0.9
-rinp cm_src o2p 1k
-rinm cm_src o2m 1k
-
-* DUT AND LOADS
-xclk clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db cmpclk rst vdd 0 clkgen
-xcmp o2p o2m cmpclk y yb vdd 0 comparator
-cp1 p1 0 250f
-cp1b p1b 0 250f
-cp1d p1d 0 250f
-cp1db p1db 0 250f
-cp2 p2 0 250f
-cp2b p2b 0 250f
-cp2d p2d 0 250f
-cp2db p2db 0 250f
-crst rst 0 50f
-cinp o2p 0 1p
-cinm o2m 0 1p
-cy y 0 10f
-cyb yb 0 10f
+* LOADS
+* The phases drive their real loads, every switch gate of the modulator, so the core runs
+* at a zero input with its bench sources.
+.include benches/core_rig.sp
 
 .tran 0.1n 3.1u 0 0.5n
 
 .control
-save p1 p1d p2 p2d
+save v(xcore.p1) v(xcore.p1d) v(xcore.p2) v(xcore.p2d)
 run
 let half = vdd/2
 
@@ -47,22 +34,22 @@ let p2_fall = -1
 let p2d_fall = -1
 let p1_rise = -1
 let p1d_rise = -1
-meas tran p1_fall when v(p1)=half fall=1 td=2.4u
-meas tran p1d_fall when v(p1d)=half fall=1 td=2.4u
-meas tran p2_rise when v(p2)=half rise=1 td=2.4u
-meas tran p2d_rise when v(p2d)=half rise=1 td=2.4u
-meas tran p2_fall when v(p2)=half fall=1 td=2.9u
-meas tran p2d_fall when v(p2d)=half fall=1 td=2.9u
-meas tran p1_rise when v(p1)=half rise=1 td=2.9u
-meas tran p1d_rise when v(p1d)=half rise=1 td=2.9u
+meas tran p1_fall when v(xcore.p1)=half fall=1 td=2.4u
+meas tran p1d_fall when v(xcore.p1d)=half fall=1 td=2.4u
+meas tran p2_rise when v(xcore.p2)=half rise=1 td=2.4u
+meas tran p2d_rise when v(xcore.p2d)=half rise=1 td=2.4u
+meas tran p2_fall when v(xcore.p2)=half fall=1 td=2.9u
+meas tran p2d_fall when v(xcore.p2d)=half fall=1 td=2.9u
+meas tran p1_rise when v(xcore.p1)=half rise=1 td=2.9u
+meas tran p1d_rise when v(xcore.p1d)=half rise=1 td=2.9u
 let found = (p1_fall gt 0) and (p1d_fall gt 0) and (p2_rise gt 0) and (p2d_rise gt 0)
 let found = found and (p2_fall gt 0) and (p2d_fall gt 0) and (p1_rise gt 0) and (p1d_rise gt 0)
 
 * t_no ends at whichever of the next main and delayed phases rises first.
 
 * OVERLAP OVER EVERY CYCLE
-let main_low = (v(p1) lt v(p2))*v(p1) + (v(p1) ge v(p2))*v(p2)
-let delayed_low = (v(p1d) lt v(p2d))*v(p1d) + (v(p1d) ge v(p2d))*v(p2d)
+let main_low = (v(xcore.p1) lt v(xcore.p2))*v(xcore.p1) + (v(xcore.p1) ge v(xcore.p2))*v(xcore.p2)
+let delayed_low = (v(xcore.p1d) lt v(xcore.p2d))*v(xcore.p1d) + (v(xcore.p1d) ge v(xcore.p2d))*v(xcore.p2d)
 let main_both = 10
 let delayed_both = 10
 meas tran main_both max main_low from=0.3u to=3.1u

@@ -6,8 +6,8 @@
 xclkb CLK VSS VSS VDD VDD clkb sky130_fd_sc_hd__inv_1
 xp1db CLK P2DB VSS VSS VDD VDD P1DB sky130_fd_sc_hd__nand2_1 $ smallest drive, slow node
 xp2db clkb P1DB VSS VSS VDD VDD P2DB sky130_fd_sc_hd__nand2_1 $ smallest drive, slow node
-xd1 P1DB VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ delay load, t_d >= 3 ns at ff_hot
-xd2 P2DB VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ delay load, t_no >= 5 ns at ff_hot
+xd1 P1DB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF delay load, t_d >= 3 ns at ff_hot under the core
+xd2 P2DB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF delay load, t_no >= 5 ns at ff_hot under the core
 
 * DELAYED PHASES
 * The NOR pair switches P1D off early on the slow edge and on late, and keeps P1D and P2D
