@@ -41,7 +41,7 @@ The blocks, their ports and the clock phases are in doc/blocks.md.
 ## Results
 
 All figures come from one run of the test command, `make test` in a clean clone of
-commit 6d27b2c on 2026-12-23 (`signoff run signoff/olenta.toml`, report in
+commit 8509edc on 2026-12-23 (`signoff run signoff/olenta.toml`, report in
 build/signoff/olenta/report.json). They are schematic figures: transistors with junction
 areas and estimated wire loads, corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Noise is an estimate from
@@ -50,23 +50,23 @@ high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Noise is an estimate f
 | Row | Limit | Worst figure | Range over the runs | Bench |
 |---|---|---|---|---|
 | In-band input noise, 10 Hz to 1 kHz | at most 15 uV rms | 11.06 uV rms (ff_hot) | 9.96 to 11.06 | noise |
-| First-integrator settling to 0.05 % | at most 350 ns | 155 ns (ss_cold) | ss_cold only | settling |
+| First-integrator settling to 0.05 % | at most 350 ns | 157 ns (ss_cold) | ss_cold only | settling |
 | OTA1 phase margin, worse of P1 and P2 | at least 55 deg | 82.5 deg (ss_cold) | 82.5 to 97.8 | ota1_loop |
 | OTA2 phase margin, worse of P1 and P2 | at least 55 deg | 84.5 deg (ff_hot) | 84.5 to 86.7 | ota2_loop |
-| Input offset before trim, 30 mismatch samples | within ±12 mV | 0.61 mV (tt, sample 21) | -0.03 to 0.61 | offset |
-| Trim range, smaller end | at least 12 mV | 14.47 mV (ff_hot) | 14.47 to 15.46 | trim |
-| Power at 1.8 V, 27 C | at most 0.72 mW | 0.212 mW (tt) | tt only | power |
-| OTA1 CMFB recovery | at most 10 us | 4.24 us (ff_hot) | 2.74 to 4.24 | cmfb1 |
+| Input offset before trim, 30 mismatch samples | within ±12 mV | 0.66 mV (tt, sample 21) | -0.07 to 0.66 | offset |
+| Trim range, smaller end | at least 12 mV | 14.45 mV (ff_hot) | 14.45 to 15.43 | trim |
+| Power at 1.8 V, 27 C | at most 0.72 mW | 0.216 mW (tt) | tt only | power |
+| OTA1 CMFB recovery | at most 10 us | 4.74 us (ff_hot) | 2.74 to 4.74 | cmfb1 |
 | OTA2 CMFB recovery | at most 10 us | 0.078 us (ff_hot) | 0.074 to 0.078 | cmfb2 |
-| Start-up from a supply ramp | at most 50 us | 25.95 us (tt) | 22.95 to 25.95 | startup |
-| Slow sine amplitude error, whole modulator | at most 1 % FS | 0.059 % FS (tt) | tt only | sine |
-| DC error at 0 and ±0.45 V, whole modulator | at most 1 % FS | 0.064 % FS (ff_hot) | 0 to 0.064, 9 runs | dc |
+| Start-up from a supply ramp | at most 50 us | 24.95 us (ff_hot) | 22.95 to 24.95 | startup |
+| Slow sine amplitude error, whole modulator | at most 1 % FS | 0.037 % FS (tt) | tt only | sine |
+| DC error at 0 and ±0.45 V, whole modulator | at most 1 % FS | 0.112 % FS (tt) | 0 to 0.112, 9 runs | dc |
 | Input switch R_on C, 0.45 to 1.35 V (project row) | at most 30 ns | 23.2 ns (ss_cold) | ss_cold only | ron |
-| Delay t_d (project row) | at least 3 ns | 3.96 ns (ff_hot) | ff_hot only | clkgen |
-| Non-overlap t_no (project row) | at least 5 ns | 5.56 ns (ff_hot) | ff_hot only | clkgen |
-| Comparator decision at 1 mV (project row) | at most 10 ns | 2.45 ns (ss_cold) | 0.92 to 2.45 | comparator |
+| Delay t_d (project row) | at least 3 ns | 4.43 ns (ff_hot) | ff_hot only | clkgen |
+| Non-overlap t_no (project row) | at least 5 ns | 6.13 ns (ff_hot) | ff_hot only | clkgen |
+| Comparator decision at 1 mV (project row) | at most 10 ns | 2.45 ns (ss_cold) | 0.90 to 2.45 | comparator |
 | Overlap of VREFP and VREFN selects (project row) | 0 ns | 0 ns | 0 at every corner | refsel |
-| Trim step from code 32 to 33, signed (project row) | at least 0.1 mV | 0.449 mV (tt) | 0.449 to 0.490 | trim |
+| Trim step from code 32 to 33, signed (project row) | at least 0.1 mV | 0.489 mV (tt) | 0.489 to 0.518 | trim |
 
 Not yet met, because the parts are not built: the model's agreement with the transistors
 on DC density, SNDR in the model, residual offset after calibration, and the calibration
@@ -103,8 +103,8 @@ kit cells), measured on the 8-core development machine:
 | Run | tt | ss_cold |
 |---|---|---|
 | 30 cycles, one ngspice run, machine otherwise idle | 1.33 s | 1.33 s |
-| dc bench inside the sign-off run above, 3 runs at once with the other benches | 2.50 s | 2.49 s |
+| dc bench inside the sign-off run above, 3 runs at once with the other benches | 2.39 s | 2.35 s |
 
-The whole CI run (.ci/run on a clean clone of commit 6d27b2c, empty HOME) took 779 s,
-of which the sign-off's bench runs took 776 s. The longest single bench is sine at tt
+The whole CI run (.ci/run on a clean clone of commit 8509edc, empty HOME) took 783 s,
+of which the sign-off's bench runs took 780 s. The longest single bench is sine at tt
 (304 cycles, about 9 minutes alone), which sets the critical path.
