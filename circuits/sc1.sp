@@ -59,7 +59,7 @@ XCDP1 G1P S1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCDP2 G1P S1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCDP3 G1P S1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCAP AGP AOP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ C_A = 0.5 pF
-XAG1P AGP P1 G1P VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in the P1 loop, 2 kOhm at ss_cold
+XAG1P AGP P1 G1P VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in the P1 loop, about 3 kOhm at ss_cold
 XAG2P AGP P2 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAO1PN AOP P1 O1P VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ in the P1 loop, 14 kOhm worst
 XAO1PP AOP P1B O1P VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -108,7 +108,7 @@ XCDM1 G1M S1M sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCDM2 G1M S1M sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCDM3 G1M S1M sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCAM AGM AOM sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ C_A = 0.5 pF
-XAG1M AGM P1 G1M VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in the P1 loop, 2 kOhm at ss_cold
+XAG1M AGM P1 G1M VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in the P1 loop, about 3 kOhm at ss_cold
 XAG2M AGM P2 VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAO1MN AOM P1 O1M VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ in the P1 loop, 14 kOhm worst
 XAO1MP AOM P1B O1M VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -48,7 +48,7 @@ the above) are only included by benches.
 - Reference selects for Cd2 come from YL, the copy of Y latched while P2 is high:
   SPD2P = NAND(YL, P1D), SND2P = NOR(YL, P1DB), and the M side their complements.
 - CMPCLK is the inverse of P1 and rises 0.2 to 0.8 ns after P1 falls. P1D and P2D rise
-  about 0.4 ns before P1 and P2.
+  about 0.4 ns before P1 and P2 (clkgen bench runs at the three corners).
 - IB2 is a 10 uA current that bias sources into ota2, which builds its own gate biases
   from it.
 - TRIM is offset binary with a reset value of 32. TRIM + 1 raises the input-referred

@@ -6,7 +6,7 @@ now made of 1 um fingers and every PMOS mirror of 2 um fingers.
 
 Channel-length modulation between the IB2 diode (0.7 V across it) and the output sinks
 (0.23 V) then put the output common mode 15 to 25 mV off VCM. Cascoding the diode and
-both reference legs at the branch densities brought it to 0 to 3 mV.
+both reference legs at the branch densities brought it to 0 to 3 mV (ota2_loop bias check, scratch runs at tt, ss_cold and ff_hot).
 
 Biasing the NMOS cascode leg from the PMOS gate line allowed a state with no current,
 which the operating point found at ss_cold. That leg now copies the cascode diode and
