@@ -41,7 +41,7 @@ The blocks, their ports and the clock phases are in doc/blocks.md.
 ## Results
 
 All figures come from one run of the test command, `make test` in a clean clone of
-commit 8509edc on 2026-12-23 (`signoff run signoff/olenta.toml`, report in
+commit bdfacb9 on 2026-12-23 (`signoff run signoff/olenta.toml`, report in
 build/signoff/olenta/report.json). They are schematic figures: transistors with junction
 areas and estimated wire loads, corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Noise is an estimate from
@@ -103,8 +103,8 @@ kit cells), measured on the 8-core development machine:
 | Run | tt | ss_cold |
 |---|---|---|
 | 30 cycles, one ngspice run, machine otherwise idle | 1.33 s | 1.33 s |
-| dc bench inside the sign-off run above, 3 runs at once with the other benches | 2.39 s | 2.35 s |
+| dc bench inside the sign-off run above, 3 runs at once with the other benches | 2.89 s | 2.87 s |
 
-The whole CI run (.ci/run on a clean clone of commit 8509edc, empty HOME) took 783 s,
-of which the sign-off's bench runs took 780 s. The longest single bench is sine at tt
+The whole CI run (.ci/run on a clean clone of commit bdfacb9, empty HOME) took 894 s,
+of which the sign-off's bench runs took 891 s. The longest single bench is sine at tt
 (304 cycles, about 9 minutes alone), which sets the critical path.

@@ -9,4 +9,4 @@ transmission gate measures 28 kOhm (scratch sweep), so the 2/4 gate at O1 was ab
 unity-gain frequency.
 
 Fix: the P1 switches of C_A are now 10/20 at O1 and a 4 um lvt device at G1. The worst
-margin is 82 degrees (ss_cold, P1 loop, ota1_loop in the sign-off run of 8509edc).
+margin is 82 degrees (ss_cold, P1 loop, ota1_loop in the sign-off run of bdfacb9).
