@@ -1,13 +1,13 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test unit signoff demo plots clean
+.PHONY: setup test unit layout signoff demo plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # The README's test command: unit tests, every sign-off configuration, then what is open
-test: setup unit signoff
+test: setup unit layout signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -19,6 +19,17 @@ signoff:
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Drawn blocks, from their Magic scripts; each script runs in build/layout and writes CELL.mag and CELL.gds there
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -f $@ && test -f build/layout/$*.gds || { echo "layout/$*.tcl wrote no $*.mag or $*.gds"; exit 1; }
 
 # The whole modulator converting a slow sine at typical
 demo: setup
