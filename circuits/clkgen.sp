@@ -6,8 +6,8 @@
 xclkb CLK VSS VSS VDD VDD clkb sky130_fd_sc_hd__inv_1
 xp1db CLK P2DB VSS VSS VDD VDD P1DB sky130_fd_sc_hd__nand2_1 $ smallest drive, slow node
 xp2db clkb P1DB VSS VSS VDD VDD P2DB sky130_fd_sc_hd__nand2_1 $ smallest drive, slow node
-xd1 P1DB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF delay load, t_d >= 3 ns at ff_hot under the core
-xd2 P2DB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF delay load, t_no >= 5 ns at ff_hot under the core
+xd1 P1DB VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pF delay load, t_d >= 3 ns at ff_hot at the switch gates
+xd2 P2DB VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pF delay load, t_no >= 5 ns at ff_hot at the switch gates
 
 * DELAYED PHASES
 * The NOR pair switches P1D off early on the slow edge and on late, and keeps P1D and P2D
@@ -28,16 +28,18 @@ xcmp P1 VSS VSS VDD VDD CMPCLK sky130_fd_sc_hd__inv_1 $ comparator clock, about 
 xrst RST_N VSS VSS VDD VDD RST sky130_fd_sc_hd__inv_1 $ reset switch gates
 
 * WIRE LOADS
-cw1 clkb VSS 2f $ local
-cw2 P1DB VSS 5f $ to sc1, sc2 and refsel
-cw3 P2DB VSS 5f $ to sc1, sc2 and refsel
-cw4 P1D VSS 5f $ to sc1, sc2 and refsel
-cw5 P2D VSS 5f $ to sc1, sc2 and refsel
-cw6 P1 VSS 5f $ to sc1, sc2, ota1, ota2
-cw7 P2 VSS 5f $ to sc1, sc2, ota1, ota2, refsel
-cw8 P1B VSS 5f $ to sc1, sc2, ota1, ota2
-cw9 P2B VSS 5f $ to sc1, sc2, ota1, ota2
-cw10 CMPCLK VSS 3f $ to the comparator
-cw11 RST VSS 5f $ to sc1 and sc2
+* Routes are taken from the floorplan in doc/blocks.md at 0.1 fF/um of metal2, and every
+* kit-cell output adds 1.5 fF of drain junction, which the kit's netlists leave out.
+cw1 clkb VSS 3f $ local
+cw2 P1DB VSS 46.5f $ 450 um to sc1, sc2 and refsel
+cw3 P2DB VSS 46.5f $ 450 um to sc1, sc2 and refsel
+cw4 P1D VSS 46.5f $ 450 um to sc1, sc2 and refsel
+cw5 P2D VSS 46.5f $ 450 um to sc1, sc2 and refsel
+cw6 P1 VSS 61.5f $ 600 um to sc1, trim, ota1, sc2 and ota2
+cw7 P2 VSS 61.5f $ 600 um to sc1, trim, ota1, sc2, ota2 and refsel
+cw8 P1B VSS 61.5f $ 600 um to sc1, trim, ota1, sc2 and ota2
+cw9 P2B VSS 61.5f $ 600 um to sc1, trim, ota1, sc2 and ota2
+cw10 CMPCLK VSS 11.5f $ 100 um to the comparator
+cw11 RST VSS 46.5f $ 450 um to sc1 and sc2
 
 .ends

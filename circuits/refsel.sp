@@ -19,14 +19,16 @@ xspd2m SND2P VSS VSS VDD VDD SPD2M sky130_fd_sc_hd__inv_1 $ 30 fF switch gate
 xsnd2m SPD2P VSS VSS VDD VDD SND2M sky130_fd_sc_hd__inv_1 $ 30 fF switch gate
 
 * WIRE LOADS
-cw1 SP1P VSS 3f $ to sc1
-cw2 SN1P VSS 3f $ to sc1
-cw3 SP1M VSS 3f $ to sc1
-cw4 SN1M VSS 3f $ to sc1
-cw5 SPD2P VSS 3f $ to sc2
-cw6 SND2P VSS 3f $ to sc2
-cw7 SPD2M VSS 3f $ to sc2
-cw8 SND2M VSS 3f $ to sc2
-cw9 BS VSS 5f $ to the logic and the pin
+* Routes from the floorplan in doc/blocks.md at 0.1 fF/um, plus 1.5 fF of kit-cell drain
+* junction on every output.
+cw1 SP1P VSS 26.5f $ 250 um to sc1
+cw2 SN1P VSS 26.5f $ 250 um to sc1
+cw3 SP1M VSS 26.5f $ 250 um to sc1
+cw4 SN1M VSS 26.5f $ 250 um to sc1
+cw5 SPD2P VSS 16.5f $ 150 um to sc2
+cw6 SND2P VSS 16.5f $ 150 um to sc2
+cw7 SPD2M VSS 16.5f $ 150 um to sc2
+cw8 SND2M VSS 16.5f $ 150 um to sc2
+cw9 BS VSS 11.5f $ 100 um to the logic and the pin
 
 .ends
