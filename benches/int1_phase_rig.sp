@@ -55,14 +55,19 @@ vt0 t0 0 0
 vt5 t5 0 {vdd}
 
 * FIRST INTEGRATOR
-* The loop can be broken at the OTA inputs, between g1r on the switch side and g1p.
+* The loop can be broken at the OTA inputs, between g1r on the switch side and g1p, by a
+* voltage and a current injection. ota1 has a supply source of its own, so its current
+* can be checked.
 xb ibias vcmi vbn1 vbnc1 vbpc1 vbp1 ib2 vrefp vrefn vdd 0 bias
-xo g1p g1m o1p o1m vcm vbn1 vbnc1 vbpc1 vbp1 cmc p1 p1b p2 p2b vdd 0 ota1
+vdo vdd vddo 0
+xo g1p g1m o1p o1m vcm vbn1 vbnc1 vbpc1 vbp1 cmc p1 p1b p2 p2b vddo 0 ota1
 xs inp inm vcm vrefp vrefn vcmi s1p s1m g1r g1rm o1p o1m p1 p1b p1d p1db p2 p2b p2d p2db
 + sp1p sn1p sp1m sn1m cal rst rstn vdd 0 sc1
 xt t0 t0 t0 t0 t0 t5 s1p s1m vrefp vrefn p1 p1b p2 p2b vdd 0 trim
 vinp g1p g1r dc 0 ac {injac/2}
-vinm g1m g1rm dc 0 ac {-injac/2}
+vinm g1m g1rm dc 0 ac {injac/2} 180
+iinp 0 g1r dc 0 ac 0
+iinm 0 g1rm dc 0 ac 0 180
 
 * NEXT STAGE
 x2 o1p o1m o2p o2m vcm vrefp vrefn ib2 p1 p1b p1d p1db p2 p2b p2d p2db spd2p snd2p spd2m snd2m
@@ -73,8 +78,8 @@ x2 o1p o1m o2p o2m vcm vrefp vrefn ib2 p1 p1b p1d p1db p2 p2b p2d p2db spd2p snd
 * and more than 60 TOhm at 10 Hz. A 1 TOhm resistor cannot hold them, because an off lvt
 * switch leaks about 100 pA. The CMFB line follows the charge balance of its switched
 * capacitors, CMC = VBP1 + (O1 common mode - VCM). The inductors hold G1 at VCMI by
-* construction, so the check that can catch a wrong operating point is the current in
-* them, which must stay at leakage level.
+* construction, so the benches check the OTA itself: its supply current against the tail
+* mirror and the drain-source voltages of the tail and the input pair.
 lg1p g1r vcmi 1e12
 lg1m g1rm vcmi 1e12
 ls1p s1p vrefn 1e12
