@@ -16,23 +16,30 @@ set wr_singlescale
 let fail = 0
 echo "temp_c = $temp"
 
-* P2 gives the density at the input for the CDS part and the sampled noise on S1, P1 the
-* OTA noise that C_DS keeps. After a noise run the integrated plot is current, and its
-* spectrum is the plot before it.
+* P2 gives the in-band density referred to the OTA input, which the CDS transfer shapes
+* with a gain of one, and the noise sampled on S1, which holds the kT/C of Cs1 in P2. P1
+* gives the OTA noise that C_DS keeps. After a noise run the integrated plot is current,
+* and its spectrum is the plot before it.
 foreach phase 0 1
   alterparam ph=$phase
   reset
   op
-  let g1cm = (v(g1r)+v(g1rm))/2 - v(vcmi)
   let o1cm = (v(o1p)+v(o1m))/2 - v(vcm)
   let leak = abs(i(lg1p)) + abs(i(lg1m))
-  echo "bias check, phase $phase: G1 - VCMI = $&g1cm V, O1 CM - VCM = $&o1cm V, DC path current $&leak A"
-  if abs(g1cm) > 0.01
-    echo "bias check failed: G1 is not within 10 mV of VCMI"
-    let const.fail = 1
-  end
+  let iota = i(vdo)
+  let vtail = v(xo.tail)
+  let vpair = ((v(xo.d1p) lt v(xo.d1m))*v(xo.d1p) + (v(xo.d1p) ge v(xo.d1m))*v(xo.d1m)) - vtail
+  echo "bias check, phase $phase: O1 CM - VCM = $&o1cm V, ota1 current $&iota A, tail $&vtail V, pair Vds $&vpair V, DC path current $&leak A"
   if abs(o1cm) > 0.01
     echo "bias check failed: O1 common mode is not within 10 mV of VCM"
+    let const.fail = 1
+  end
+  if abs(iota/(40/9*10u) - 1) > 0.2
+    echo "bias check failed: ota1 current is more than 20 % from the tail mirror"
+    let const.fail = 1
+  end
+  if (vtail < 0.1) | (vpair < 0.1)
+    echo "bias check failed: the tail or the input pair has less than 0.1 V across it"
     let const.fail = 1
   end
   if leak > 1e-8
@@ -43,7 +50,7 @@ foreach phase 0 1
     ac lin 1 1meg 1meg
     let cunit4 = abs(i(vcap))/(2*pi*1e6)
     echo "cs1_f = $&cunit4"
-    noise v(o1p,o1m) vid dec 20 10 1k
+    noise v(o1p,o1m) vinp dec 20 10 1k
     setplot previous
     wrdata noise_density.txt inoise_spectrum
     noise v(s1p,s1m) vid dec 20 1k 10g

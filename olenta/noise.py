@@ -31,8 +31,9 @@ def cds_part(freq, density, fs, f_lo=10, f_hi=1000):
 
 
 def ktc_part(cs1, cds, temp_c, osr):
+    # The P1 samples of Cs1 and of C_DS, both sides; the P2 sample of Cs1 is in the sampled part.
     kt = BOLTZMANN * (temp_c + 273.15)
-    return float(np.sqrt((4 * kt / cs1 + 2 * kt / cds) / osr))
+    return float(np.sqrt((2 * kt / cs1 + 2 * kt / cds) / osr))
 
 
 def variance_from_density(freq, density):

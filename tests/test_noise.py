@@ -47,9 +47,10 @@ def test_cds_part_rejects_band_outside_data():
 
 
 def test_ktc_part():
-    # 6 kT / C / OSR with kT = 4.14402e-21 J at 27 C
-    assert ktc_part(1e-12, 1e-12, 27, OSR) / 7.05182e-6 == pytest.approx(1, rel=1e-4)
-    assert ktc_part(2e-12, 1e-12, 27, OSR) / 5.75779e-6 == pytest.approx(1, rel=1e-4)
+    # (2 kT / Cs1 + 2 kT / C_DS) / OSR with kT = 4.14402e-21 J at 27 C
+    assert ktc_part(1e-12, 1e-12, 27, OSR) / 5.75779e-6 == pytest.approx(1, rel=1e-4)
+    assert ktc_part(2e-12, 1e-12, 27, OSR) / 4.98640e-6 == pytest.approx(1, rel=1e-4)
+    assert ktc_part(1e-12, 2e-12, 27, OSR) / 4.98640e-6 == pytest.approx(1, rel=1e-4)
 
 
 def test_variance_from_white_density():

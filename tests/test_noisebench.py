@@ -22,7 +22,7 @@ def test_known_parts(tmp_path):
     parts = noisebench.estimate(str(tmp_path))
 
     kt = BOLTZMANN * 300.15
-    assert parts['ktc_uv'] == pytest.approx(1e6 * math.sqrt(6 * kt / 2e-12 / 500), rel=1e-6)
+    assert parts['ktc_uv'] == pytest.approx(1e6 * math.sqrt(4 * kt / 2e-12 / 500), rel=1e-6)
     assert parts['sampled_uv'] == pytest.approx(1e6 * math.sqrt((100e-6**2 + 200e-6**2) / 500), rel=1e-6)
     total = math.sqrt(parts['cds_uv']**2 + parts['ktc_uv']**2 + parts['sampled_uv']**2)
     assert parts['inband_uv'] == pytest.approx(total, rel=1e-9)
