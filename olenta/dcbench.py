@@ -39,9 +39,12 @@ def run_all(header, netlist, run_dir, root):
         with open(os.path.join(folder, 'dc.sp'), 'w') as deck:
             deck.write(DECK.format(u=u, header=header, netlist=netlist, root=root, folder=folder,
                                    reset=RESET_CYCLES, stop=RESET_CYCLES + SKIP + LENGTH + 1))
+        # The rigs include project files by paths from the project root, while ngspice runs in
+        # the run folder so that its model-check files stay there.
+        with open(os.path.join(folder, '.spiceinit'), 'w') as init:
+            init.write(f'set sourcepath = ( {root} )\n')
         log = open(os.path.join(folder, 'run.log'), 'w')
-        # The rigs include project files by paths from the project root.
-        jobs[name] = (folder, subprocess.Popen(['ngspice', '-b', os.path.join(folder, 'dc.sp')], cwd=root,
+        jobs[name] = (folder, subprocess.Popen(['ngspice', '-b', 'dc.sp'], cwd=folder,
                                                stdout=log, stderr=subprocess.STDOUT), log)
     for folder, process, log in jobs.values():
         process.wait()
