@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test unit layout signoff demo plots clean
+.PHONY: setup test unit layout signoff demo plots crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -42,3 +42,7 @@ plots:
 
 clean:
 	rm -rf build spec
+
+# Crossings of the specification's ranges, once and outside CI; writes doc/crossings.md
+crossings: layout
+	$(PYTHON) -m olenta.crossings

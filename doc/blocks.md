@@ -7,7 +7,8 @@ VREFN = 0.45 V and VCM = 0.90 V, each through its own source resistance.
 ## Clock phases
 
 CLK high is the P1 half and CLK low the P2 half. A delayed phase (P1D, P2D) rises
-together with its phase and falls t_d later, so bottom plates open after top plates.
+with its phase, within a gate delay, because both follow the same slow node of clkgen,
+and falls t_d later, so bottom plates open after top plates.
 P2 rises only after P1D has fallen, and P1 only after P2D has fallen (t_no).
 Every phase has a complement (P1B, P1DB, P2B, P2DB). CMPCLK is low during P1, so the
 comparator precharges in P1 and decides from the falling edge of P1.
@@ -47,8 +48,7 @@ the above) are only included by benches.
   from the input.
 - Reference selects for Cd2 come from YL, the copy of Y latched while P2 is high:
   SPD2P = NAND(YL, P1D), SND2P = NOR(YL, P1DB), and the M side their complements.
-- CMPCLK is the inverse of P1 and rises 0.2 to 0.8 ns after P1 falls. P1D and P2D rise
-  about 0.4 ns before P1 and P2 (clkgen bench runs at the three corners).
+- CMPCLK is the inverse of P1 and rises 0.2 to 0.8 ns after P1 falls.
 - IB2 is a 10 uA current that bias sources into ota2, which builds its own gate biases
   from it.
 - TRIM is offset binary with a reset value of 32. TRIM + 1 raises the input-referred
@@ -57,3 +57,56 @@ the above) are only included by benches.
 - RST is the complement of RST_N, made in clkgen.
 - CMC, the gate line of the OTA1 loads that the CMFB drives, is brought out of ota1 only
   so that one-phase testbenches can give it a DC path. Nothing connects to it in the core.
+
+## Switch timing
+
+t_d and t_no are measured where the switches are driven, not at clkgen's outputs. The
+Cs1 input gates are driven by ENI and ENIB, which sc1 makes from P1D through a NOR and an
+inverter, and the Cs1 reference switches by the refsel selects. A switch is taken to
+conduct once its gate passes the level of the node it switches by its own threshold. The
+clkgen bench finds each threshold at the corner from a diode-connected copy of the switch
+type at 100 nA per square, with its source at the switched level (0.45 V for S1, VREFN
+and the Cd2 reference, 0.9 V for the inputs, O1 and VCM, 1.35 V for VREFP).
+
+| Figure | From | To |
+|---|---|---|
+| t_d, first integrator | S1 switch opens (P1), or Ci1 switch opens (P2) | last Cs1 bottom-plate switch opens |
+| t_no, first integrator | last Cs1 bottom-plate switch opens | first switch of the next phase closes (S1, Ci1, input or reference) |
+| t_d, second integrator | Cs2 top-plate TG opens | last Cs2 or Cd2 bottom-plate switch opens |
+| t_no, second integrator | last Cs2 or Cd2 bottom-plate switch opens | first switch of the next phase closes |
+
+The rows hold the smallest of each over both transitions and two cycles of conversion,
+so both values of the bit are seen.
+
+## Floorplan and route loads
+
+The clock and select nets between blocks are not drawn yet, so their loads are estimated
+from the planned floorplan. The first integrator (sc1 with trim below it, then ota1)
+sits on the left, int2 and the comparator on the right, and clkgen with refsel in a strip
+under the switch rows between them. Each route is taken on metal2 at 0.1 fF/um, which is
+the kit's 17.5 aF/um2 and 37.8 aF/um per edge for a 0.14 um wire plus about a quarter for
+its neighbours. Every kit-cell output adds 1.5 fF of drain junction, because the kit's
+cell netlists carry no junction areas.
+
+| Nets | Route | Load |
+|---|---|---|
+| P1, P1B, P2, P2B (sc1, trim, ota1, sc2, ota2) | 600 um | 61.5 fF |
+| P1D, P1DB, P2D, P2DB, RST (sc1, sc2, refsel) | 450 um | 46.5 fF |
+| SP1P, SN1P, SP1M, SN1M (refsel to sc1) | 250 um | 26.5 fF |
+| SPD2P, SND2P, SPD2M, SND2M (refsel to sc2) | 150 um | 16.5 fF |
+| CMPCLK, BS | 100 um | 11.5 fF |
+
+Inside a drawn block the wiring comes from its extracted netlist instead.
+
+## Noise estimate
+
+ngspice has no periodic noise analysis, so the noise bench builds the in-band input noise
+from one-phase .noise runs of int1. Each source is counted once.
+
+| Part | What it holds |
+|---|---|
+| cds_uv | the in-band .noise density of int1 in P2, referred to the OTA input (the loop-break source at G1), times the CDS transfer \|1 - exp(-j pi f / fs)\|^2, with a gain of one to the input, since a change dv at the OTA input moves about Cs1 dv of charge, as an input change of dv does (the S1 parasitics add a few percent) |
+| ktc_uv | (2kT/Cs1 + 2kT/C_DS)/OSR, the P1 samples of Cs1 and of C_DS on both sides |
+| sampled_uv | the total noise on S1 in P2 (OTA and switches, which holds the P2 kT/C of Cs1) and on G1 in P1 (the OTA noise that C_DS keeps), each a white sequence whose variance puts 1/OSR of itself into the band |
+| inband_uv | the root sum of squares of the three |
+
