@@ -11,4 +11,6 @@ per cycle, and the CMFB charge by its refresh capacitors, about 25 % per cycle.
 
 Fix: reset now holds O1P and O1M at VCM, F1P and F1M at VREFN and G1P and G1M at VCMI,
 so every floating charge starts at its operating value. The CMFB refresh converges during
-reset. Found with a scratch int1 transient at tt, ss_cold and ff_hot.
+reset. The figures above come from a scratch transient of int1 with its clock at tt,
+ss_cold and ff_hot, which was not kept and which no project command reproduces. The
+startup bench now covers the start from a supply ramp at every corner.
