@@ -43,8 +43,8 @@ was taken and the test or run that covers it now. A run named here is part of
        the noise can be computed around a wrong bias with no error.
      - serious
      - Bench-only DC paths hold G1, S1 and the CMFB lines at their levels. The
-       benches print the G1 and O1 common-mode checks and print no figure when one
-       fails. The margin is the worse of the P1 and P2 loops.
+       benches print their bias checks (see 14) and print no figure when one fails.
+       The margin is the worse of the P1 and P2 loops.
      - ``ota1_loop``, ``ota2_loop`` and ``noise`` benches.
    * - 5
      - Sampled white noise was multiplied by 2/OSR instead of 1/OSR, and the OTA noise
@@ -85,7 +85,7 @@ was taken and the test or run that covers it now. A run named here is part of
        CI corner visits, is about 1.5 times slower.
      - minor
      - A crossing run at ss, 1.62 V, 85 C with a 350 ns budget.
-     - pending: the crossing runs come with the corner work.
+     - The crossing run recorded in doc/crossings.md (``make crossings``).
 
 Second review
 -------------
@@ -109,8 +109,9 @@ A second reading of the plan and the requirements gave two more cases.
      - serious
      - TRIM + 1 raises the input-referred offset by one LSB, so a positive sum clears
        the bit under test. The M array follows TRIM and the P array its complement.
-     - ``trim`` bench measures signed shifts (codes 32, 33, 0 and 63), prints the
-       signed step for the model, and prints no range when a sign is wrong. The
+     - ``trim`` bench measures signed shifts (codes 0, 15, 16, 31, 32, 33, 47, 48
+       and 63), prints the signed steps for the model, and prints no range when a
+       sign is wrong. The
        project's row ``trim_polarity`` holds the step from code 32 to 33 above 0.1 mV.
    * - 12
      - A bitstream that sticks halfway through the seventh window still holds both
@@ -120,3 +121,71 @@ A second reading of the plan and the requirements gave two more cases.
      - The search also aborts when BS keeps one value for 64 cycles in any window.
      - pending: the calibration logic, with a cocotb case that stops BS midway through
        the seventh window (signoff/pending, ``cal_stuck_bitstream``).
+
+Review of the first landing
+---------------------------
+
+The landed schematic was read as at a design review, with single-bench runs at ff_hot
+and ss, 1.62 V, a waveform of the whole modulator at tt and the README followed from a
+clean clone. No fault broke a row at a CI corner, but two checks guarded something other
+than what they claimed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - clk_t_d and clk_t_no measured clkgen's outputs, but the Cs1 input gates are
+       driven by ENI and ENIB, which sc1 makes through a NOR and an inverter. At
+       ff_hot with the whole modulator as load the gap at the Cs1 bottom plate was
+       4.3 ns while the row printed 6.1 ns against 5 ns.
+     - serious
+     - The clkgen bench measures at the switches' gates, at thresholds that it takes
+       from diode-connected copies of each switch type, for both integrators. The
+       first run there gave 4.88 ns, so the circuit was mended: the delay loads of
+       clkgen grew from 0.8 to 1.15 pF.
+     - ``clkgen`` bench, rows ``clk_t_d`` and ``clk_t_no`` at ff_hot, and the planted
+       fault ``clkgen_load_on_phase``.
+   * - 14
+     - The one-phase benches checked G1 within 10 mV of VCMI, but their bench inductors
+       are DC shorts from G1 to VCMI, so the check could not fail.
+     - serious
+     - The check is replaced by the OTA's supply current against its tail mirror
+       (within 20 %) and the drain-source voltages of the tail and of the input pair
+       (at least 0.1 V), read from node voltages so that they also hold on the
+       extracted ota1. The O1 common-mode check stays.
+     - ``ota1_loop`` and ``noise`` at every corner.
+   * - 15
+     - The noise estimate added 4kT/Cs1 although the sampled P2 part already holds the
+       P2 kT/C, and referred the OTA density to the input with a gain of
+       (Cs1 + Ci1)/Cs1 instead of one.
+     - minor
+     - The kT/C part holds the P1 samples of Cs1 and of C_DS only, and the CDS part
+       takes the density referred to the OTA input. doc/blocks.md states what each
+       part holds.
+     - ``noise`` at every corner, ``tests/test_noise.py`` and
+       ``tests/test_noisebench.py``.
+   * - 16
+     - ota1_loop injected a voltage at G1, a gate facing the C_DS network, which errs
+       by 6 to 9 %.
+     - minor
+     - Voltage and current injection combined, as ota2_loop does.
+     - ``ota1_loop`` at every corner.
+   * - 17
+     - Clock wire loads were 5 fF a phase for routes across the modulator, and the
+       kit's cells carry no junction areas.
+     - minor
+     - Route loads from the planned floorplan at 0.1 fF/um, 1.5 fF of junction on
+       every kit-cell output (doc/blocks.md, "Floorplan and route loads").
+     - ``clkgen`` and ``refsel`` benches.
+   * - 18
+     - The trim bench never crossed the major carries, where the search decides.
+     - minor
+     - The trim bench runs codes 15, 16, 31, 32, 33, 47 and 48 and prints every step.
+     - rows ``trim_step_min`` (at least 0.1 mV) and ``trim_step_max`` (at most 0.8 mV)
+       over the 30 mismatch samples.
