@@ -35,8 +35,11 @@ build/layout/%.mag: layout/%.tcl
 demo: setup
 	signoff sim signoff/olenta.toml sine --corner tt
 
-# Datasheet plots, from runs made here (matplotlib is needed for this target only)
-plots:
+# Datasheet plots, from runs and layouts made here
+plots: layout
+	for cell in $(patsubst build/layout/%.mag,%,$(LAYOUTS)); do \
+	  $(PYTHON) doc/plots/layout_png.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; \
+	done
 	signoff sim signoff/olenta.toml ron --corner ss_cold
 	$(PYTHON) doc/plots/ron_plot.py build/signoff/olenta.sim.ron/spec/ron/ss_cold/ron.txt doc/plots/ron_ss_cold.png
 
