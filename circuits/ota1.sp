@@ -37,13 +37,5 @@ XS6 RBM P1 VBP1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XS7 RBP P2 CMC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS8 RBM P2 CMC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRING
-CWT TAIL VSS 10f
-CWD1 D1P VSS 5f
-CWD2 D1M VSS 5f
-CWU1 U1P VSS 5f
-CWU2 U1M VSS 5f
-CWO1 O1P VSS 15f
-CWO2 O1M VSS 15f
-CWC CMC VSS 10f
+* Wire loads are not in this schematic: benches simulate the extracted layout (layout/ota1.tcl).
 .ends ota1
