@@ -194,9 +194,4 @@ XCM5_31 XM BTM5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCDM XM VREFN sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ terminating unit, keeps the array binary
 XCBM S1M XM sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15 $ 37 fF bridge, 0.54 fF per unit at S1
 
-* WIRING
-CWXP XP VSS 10f
-CWRP RAP VSS 20f
-CWXM XM VSS 10f
-CWRM RAM VSS 20f
 .ends trim
