@@ -328,10 +328,11 @@ for {set c 0} {$c <= 15} {incr c} {
 }
 
 # TOP PLATES
-# The spines hop over the top dummy row on metal5. XP joins on metal4 and XM on metal5 above it.
+# The spines hop over the top dummy row on metal5. XP joins on a narrow metal4 bus, and XM on
+# metal5 4.6 um above it, which keeps the coupling between the two buses to a few crossings.
 set hop_low [expr {$array_y0 + 8 * $row_pitch + 2.5 + 0.59}]
 set xp_bus [expr {$array_y0 + 10 * $row_pitch + 0.3 + 0.59}]
-set xm_bus [expr {$xp_bus + 3.25}]
+set xm_bus [expr {$xp_bus + 6.0}]
 set xp_right 0
 set xm_left $width
 for {set c 0} {$c <= 15} {incr c} {
@@ -347,7 +348,7 @@ for {set c 0} {$c <= 15} {incr c} {
     }
 }
 set xm_riser_x [expr {$width - $xp_riser_x}]
-rect m4 [expr {$xp_riser_x - 0.2}] [expr {$xp_bus - 0.59}] $xp_right [expr {$xp_bus + 0.59}]
+rect m4 [expr {$xp_riser_x - 0.2}] [expr {$xp_bus - 0.25}] $xp_right [expr {$xp_bus + 0.25}]
 rect m5 $xm_left [expr {$xm_bus - 0.8}] [expr {$xm_riser_x + 0.8}] [expr {$xm_bus + 0.8}]
 via4 $xm_riser_x $xm_bus
 foreach {net x} [list XP $xp_riser_x XM $xm_riser_x] {
