@@ -1,5 +1,6 @@
 snap internal
 load trim
+cellname delete (UNNAMED)
 
 # HELPERS
 
@@ -43,7 +44,6 @@ proc via4 {x y} {
     rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
 }
 
-# Place an instance of a subcell with the lower-left corner of its bounding box at x y.
 proc place {cell name x y} {
     box 0 0 0 0
     set instance [getcell $cell]
@@ -53,7 +53,8 @@ proc place {cell name x y} {
     select clear
 }
 
-# Draw one kit cell, keep it under a name of this block, and remove the first instance.
+# The kit's hashed cell names are replaced by names of this block, so that the blocks
+# that share build/layout never overwrite each other's subcells.
 proc makecell {name device args} {
     box 0 0 0 0
     magic::gencell sky130::$device probe_$name {*}$args
@@ -68,22 +69,22 @@ proc makecell {name device args} {
 makecell trim_cap_unit sky130_fd_pr__cap_mim_m3_1 w 2 l 2
 makecell trim_cap_bridge sky130_fd_pr__cap_mim_m3_1 w 4.15 l 4.15
 
-set mos {l 0.15 nf 1 guard 1 botc 0 viagb 100}
-makecell trim_nlvt_w1 sky130_fd_pr__nfet_01v8_lvt w 1 {*}$mos
-makecell trim_n_w05 sky130_fd_pr__nfet_01v8 w 0.5 {*}$mos
-makecell trim_n_w1 sky130_fd_pr__nfet_01v8 w 1 {*}$mos
-makecell trim_n_w2 sky130_fd_pr__nfet_01v8 w 2 {*}$mos
-makecell trim_p_w1 sky130_fd_pr__pfet_01v8 w 1 {*}$mos
-makecell trim_p_w2 sky130_fd_pr__pfet_01v8 w 2 {*}$mos
-makecell trim_p_w4 sky130_fd_pr__pfet_01v8 w 4 {*}$mos
+set mos_options {l 0.15 nf 1 guard 1 botc 0 viagb 100}
+makecell trim_nlvt_w1 sky130_fd_pr__nfet_01v8_lvt w 1 {*}$mos_options
+makecell trim_n_w05 sky130_fd_pr__nfet_01v8 w 0.5 {*}$mos_options
+makecell trim_n_w1 sky130_fd_pr__nfet_01v8 w 1 {*}$mos_options
+makecell trim_n_w2 sky130_fd_pr__nfet_01v8 w 2 {*}$mos_options
+makecell trim_p_w1 sky130_fd_pr__pfet_01v8 w 1 {*}$mos_options
+makecell trim_p_w2 sky130_fd_pr__pfet_01v8 w 2 {*}$mos_options
+makecell trim_p_w4 sky130_fd_pr__pfet_01v8 w 4 {*}$mos_options
 
 # FLOOR PLAN
 
 set width 125.4
 set slot_pitch 2.1
 set slot_x0 6.0
-set nrow_y 0.0
-set prow_y 4.4
+set nfet_row_y 0.0
+set pfet_row_y 4.4
 set track_y0 11.3
 set track_pitch 0.7
 set bus_y0 34.0
@@ -109,7 +110,6 @@ foreach net $band_nets {
     incr index
 }
 
-# Every wire end is recorded per net, so each track is drawn once from its extremes.
 proc reach {table net x} {
     upvar #0 $table extent
     if {![info exists extent($net)]} {
@@ -121,8 +121,8 @@ proc reach {table net x} {
 }
 
 # SWITCHES
-# One slot per device, nfets in the lower row and pfets in the upper row, so that every
-# terminal has its own m2 column up to the channel. The M side is the mirror image of the P side.
+# Every device has its own slot, nfets below and pfets above, so each terminal gets its own m2
+# column up to the channel. The M switches mirror the P switches about the block's centre line.
 
 set p_side {
     XXP   trim_nlvt_w1 XP    P1    VREFN
@@ -160,16 +160,16 @@ foreach {name cell left gate right} [concat $p_side $inverters $m_side] {
     set x [expr {$slot_x0 + $slot_pitch * ($slot + 0.5)}]
     if {[string match trim_p* $cell]} {
         set half [expr {0.92 + 0.5 * $w}]
-        set y [expr {$prow_y + $half}]
+        set y [expr {$pfet_row_y + $half}]
         set diff_y [expr {$y - 0.18}]
         set pad_y [expr {$diff_y + 0.5 * $w + 0.205}]
-        set ring_top [expr {$prow_y + 0.38}]
+        set ring_top [expr {$pfet_row_y + 0.38}]
     } else {
         set half [expr {0.895 + 0.5 * $w}]
-        set y [expr {$nrow_y + $half}]
+        set y [expr {$nfet_row_y + $half}]
         set diff_y [expr {$y - 0.155}]
         set pad_y [expr {$diff_y + 0.5 * $w + 0.16}]
-        set ring_top [expr {$nrow_y + 0.38}]
+        set ring_top [expr {$nfet_row_y + 0.38}]
     }
     place $cell $name [expr {$x - 1.055}] [expr {$y - $half}]
 
@@ -190,65 +190,57 @@ foreach {name cell left gate right} [concat $p_side $inverters $m_side] {
     }
 
     foreach terminal $terminals {
-        lassign $terminal net tx ty
-        via1 $tx $ty
-        rect m2 [expr {$tx - 0.13}] $ty [expr {$tx + 0.13}] $track_y($net)
-        via2 $tx $track_y($net)
-        reach channel $net $tx
+        lassign $terminal net stub_x stub_y
+        via1 $stub_x $stub_y
+        rect m2 [expr {$stub_x - 0.13}] $stub_y [expr {$stub_x + 0.13}] $track_y($net)
+        via2 $stub_x $track_y($net)
+        reach channel $net $stub_x
     }
     incr slot
 }
 
 # body rails
-rect m1 2.6 [expr {$nrow_y + 0.15}] [expr {$width - 2.6}] [expr {$nrow_y + 0.38}]
-rect m1 5.0 [expr {$prow_y + 0.15}] [expr {$width - 5.0}] [expr {$prow_y + 0.38}]
+rect m1 2.6 [expr {$nfet_row_y + 0.15}] [expr {$width - 2.6}] [expr {$nfet_row_y + 0.38}]
+rect m1 5.0 [expr {$pfet_row_y + 0.15}] [expr {$width - 5.0}] [expr {$pfet_row_y + 0.38}]
 
 # UNIT ARRAY
-# 16 x 8 units in columns P M M P, so each side is point symmetric about the array centre.
-# Pairs of units mirrored through the centre are ranked by distance from it. The nearest pair
-# holds the LSB and the terminating unit, and pair i > 0 goes to bit 5 - (trailing zeros of i),
-# which spreads every bit evenly from the centre to the edge with its centroid at the centre.
+# 16 x 8 units in columns P M M P, so that each side is point symmetric about the array
+# centre and every bit of both sides has its centroid there. A unit and its mirror through the
+# centre always carry the same bit, except the pair next to the centre, which holds the LSB and
+# the terminating unit. Within a side the bits interleave as nested checkerboards.
 
 proc side {column} {
     if {$column % 4 == 0 || $column % 4 == 3} { return P }
     return M
 }
 
-proc trailing_zeros {value} {
-    set count 0
-    while {$value % 2 == 0} {
-        set value [expr {$value / 2}]
-        incr count
-    }
-    return $count
+proc bit_of {u r} {
+    if {($u + $r) % 2 == 0} { return 5 }
+    if {$u % 2 == 0} { return 4 }
+    if {(($u - 1) / 2 + $r / 2) % 2 == 0} { return 3 }
+    if {$u == 3 && $r == 4} { return 0 }
+    if {$u == 1 && $r == 2} { return 1 }
+    return 2
 }
 
-foreach s {P M} {
-    set pairs {}
+foreach array_side {P M} {
+    set columns {}
     for {set c 0} {$c < 16} {incr c} {
-        if {[side $c] ne $s} continue
-        for {set r 0} {$r < 8} {incr r} {
-            set mate_c [expr {15 - $c}]
-            set mate_r [expr {7 - $r}]
-            if {$c * 8 + $r > $mate_c * 8 + $mate_r} continue
-            set dx [expr {($c - 7.5) * $column_pitch}]
-            set dy [expr {($r - 3.5) * $row_pitch}]
-            lappend pairs [list [expr {round(100 * hypot($dx, $dy))}] $c $r $mate_c $mate_r]
-        }
+        if {[side $c] eq $array_side} { lappend columns $c }
     }
-    set pairs [lsort -integer -index 0 [lsort -index 1 -integer $pairs]]
-    set index 0
-    foreach pair $pairs {
-        lassign $pair distance c r mate_c mate_r
-        if {$index == 0} {
-            set bottom($c,$r) BT${s}0
-            set bottom($mate_c,$mate_r) VREFN
-        } else {
-            set bit [expr {5 - [trailing_zeros $index]}]
-            set bottom($c,$r) BT$s$bit
-            set bottom($mate_c,$mate_r) BT$s$bit
+    for {set u 0} {$u < 4} {incr u} {
+        for {set r 0} {$r < 8} {incr r} {
+            set c [lindex $columns $u]
+            set mate_c [lindex $columns [expr {7 - $u}]]
+            set mate_r [expr {7 - $r}]
+            set bit [bit_of $u $r]
+            set bottom($c,$r) BT$array_side$bit
+            if {$bit == 0} {
+                set bottom($mate_c,$mate_r) VREFN
+            } else {
+                set bottom($mate_c,$mate_r) BT$array_side$bit
+            }
         }
-        incr index
     }
 }
 
@@ -287,7 +279,7 @@ for {set c -1} {$c < 16} {incr c} {
     rect m4 [expr {$x + 4.35}] $ring_low [expr {$x + 5.15}] $ring_high
 }
 
-# VSS risers at both ends, also shielding the XP and XM risers from the bit risers
+# VSS risers, between the XP or XM riser and the bit risers
 set ring_right [expr {$array_x0 + 17 * $column_pitch}]
 foreach x [list $vss_riser_x [expr {$width - $vss_riser_x}]] {
     if {$x < $array_x0} {
@@ -295,11 +287,11 @@ foreach x [list $vss_riser_x [expr {$width - $vss_riser_x}]] {
     } else {
         rect m4 [expr {$ring_right + 3.8}] [expr {$array_y0 + 1.0}] [expr {$x + 0.2}] [expr {$array_y0 + 1.4}]
     }
-    rect m4 [expr {$x - 0.2}] [expr {$nrow_y + 0.1}] [expr {$x + 0.2}] [expr {$array_y0 + 1.4}]
-    rect m3 [expr {$x - 0.35}] [expr {$nrow_y - 0.085}] [expr {$x + 0.35}] [expr {$nrow_y + 0.615}]
-    via3 $x [expr {$nrow_y + 0.265}]
-    via2 $x [expr {$nrow_y + 0.265}]
-    via1 $x [expr {$nrow_y + 0.265}]
+    rect m4 [expr {$x - 0.2}] [expr {$nfet_row_y + 0.1}] [expr {$x + 0.2}] [expr {$array_y0 + 1.4}]
+    rect m3 [expr {$x - 0.35}] [expr {$nfet_row_y - 0.085}] [expr {$x + 0.35}] [expr {$nfet_row_y + 0.615}]
+    via3 $x [expr {$nfet_row_y + 0.265}]
+    via2 $x [expr {$nfet_row_y + 0.265}]
+    via1 $x [expr {$nfet_row_y + 0.265}]
 }
 
 # Bottom plates leave each unit through a via2 under the kit's strip, 1.34 um clear of the
@@ -378,8 +370,6 @@ foreach {port x} [list S1P $bridge_px S1M $bridge_mx] {
 }
 
 # BAND RISERS
-# The bit buses under the array meet their channel tracks through metal4 risers at the block's
-# ends, outside every m2 column.
 set index 0
 foreach net {BTP0 BTP1 BTP2 BTP3 BTP4 BTP5 VREFN} {
     set x [expr {4.3 + 0.8 * $index}]
@@ -400,7 +390,7 @@ foreach {net x} $risers {
     reach band $net $x
 }
 
-# TRACKS
+# CHANNEL AND BAND TRACKS
 foreach net $channel_nets {
     lassign $channel($net) low high
     rect m3 [expr {$low - 0.3}] [expr {$track_y($net) - 0.17}] [expr {$high + 0.3}] [expr {$track_y($net) + 0.17}]
@@ -415,8 +405,8 @@ foreach net {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREFP VREFN P1 P2B} {
     set low [lindex $channel($net) 0]
     pin $net m3 [expr {$low - 0.3}] [expr {$track_y($net) - 0.17}] [expr {$low + 0.3}] [expr {$track_y($net) + 0.17}]
 }
-pin VSS m1 2.6 [expr {$nrow_y + 0.15}] 3.4 [expr {$nrow_y + 0.38}]
-pin VDD m1 5.0 [expr {$prow_y + 0.15}] 5.8 [expr {$prow_y + 0.38}]
+pin VSS m1 2.6 [expr {$nfet_row_y + 0.15}] 3.4 [expr {$nfet_row_y + 0.38}]
+pin VDD m1 5.0 [expr {$pfet_row_y + 0.15}] 5.8 [expr {$pfet_row_y + 0.38}]
 
 # P1B and P2 reach no device in this block; they are kept as pins for the parent.
 rect m3 0.3 20.0 1.1 20.8
