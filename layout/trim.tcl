@@ -20,6 +20,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# vias at minimum enclosure
 proc via1 {x y} {
     rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -88,13 +89,14 @@ set pfet_row_y 4.4
 set track_y0 11.3
 set track_pitch 0.7
 set bus_y0 34.0
-set array_x0 17.76
-set array_y0 43.8
+set array_x0 17.76                 ;# array centred over the switch slots
+set array_y0 43.8                  ;# top band bus 1.2 um below the bottom plates
 set column_pitch 5.06
 set row_pitch 3.6
 set xp_riser_x 2.0
 set vss_riser_x 3.0
 
+# XP and XM lie below every bit track, so that no bit riser crosses them.
 set channel_nets {XP XM P1 P2B VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
     TB0 TB1 TB2 TB3 TB4 TB5 RAP RAM BTP0 BTP1 BTP2 BTP3 BTP4 BTP5 BTM0 BTM1 BTM2 BTM3 BTM4 BTM5}
 set band_nets {VREFN BTP0 BTP1 BTP2 BTP3 BTP4 BTP5 BTM0 BTM1 BTM2 BTM3 BTM4 BTM5}
@@ -414,8 +416,6 @@ pin P1B m3 0.3 20.0 1.1 20.8
 rect m3 0.3 22.0 1.1 22.8
 pin P2 m3 0.3 22.0 1.1 22.8
 
-select top cell
-puts "trim bounding box (um): [box size]"
 save trim
 writeall force
 gds write trim.gds
