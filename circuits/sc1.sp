@@ -4,7 +4,7 @@
 * CAL_SHORT steers P1D to the VCM gates, so the input path keeps a single switch.
 XIC1 CSB CAL_SHORT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static
 XIC2 CSB CAL_SHORT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNI1 ENI P1DB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR drives four 20 um gates
+XNI1 ENI P1DB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR drives two 30 um gates and the inverter
 XNI2 ENI CAL_SHORT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNI3 ENIX P1DB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNI4 ENI CAL_SHORT ENIX VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -54,6 +54,9 @@ XCIP18 F1P O1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCIP19 F1P O1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * P SIDE LEVEL SHIFTERS
+* C_DS keeps its top plate on G1 and its bottom plate on S1. The bottom plate's parasitic
+* to substrate adds little to S1, which carries Cs1 and Ci1, but would divide the OTA input
+* at G1, where only C_DS and the pair's gate sit.
 XCDP0 G1P S1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ C_DS = 2 pF, ten times the pair's gate
 XCDP1 G1P S1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCDP2 G1P S1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -103,7 +106,7 @@ XCIM18 F1M O1M sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCIM19 F1M O1M sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * M SIDE LEVEL SHIFTERS
-XCDM0 G1M S1M sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ C_DS = 2 pF, ten times the pair's gate
+XCDM0 G1M S1M sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ C_DS = 2 pF, top plate on G1M as on the P side
 XCDM1 G1M S1M sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCDM2 G1M S1M sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCDM3 G1M S1M sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -125,21 +128,4 @@ XROPP O1P RST_N VCM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 XROMN O1M RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XROMP O1M RST_N VCM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* WIRING
-CWB1P B1P VSS 30f
-CWB1M B1M VSS 30f
-CWS1P S1P VSS 20f
-CWS1M S1M VSS 20f
-CWF1P F1P VSS 20f
-CWF1M F1M VSS 20f
-CWG1P G1P VSS 10f
-CWG1M G1M VSS 10f
-CWAGP AGP VSS 5f
-CWAGM AGM VSS 5f
-CWAOP AOP VSS 5f
-CWAOM AOM VSS 5f
-CWENI ENI VSS 15f
-CWENIB ENIB VSS 15f
-CWENC ENC VSS 15f
-CWENCB ENCB VSS 15f
 .ends sc1
