@@ -75,9 +75,11 @@ set row_nets {
     cd {G1P S1P S1M G1M}
 }
 set unit_name {ci {XCIP XCIM} cs {XCSP XCSM} cd {XCDP XCDM}}
-set track_offset {1280 640 -640 -1280}    ;# metal5 over a row: top P, bottom P, bottom M, top M
+set track_offset {1280 640 -640 -1280}    ;# metal5 over an even row: top P, bottom P, bottom M, top M
 
-# Top-plate vias sit in the row gaps, off the capm, with P units above and M units below.
+# Top-plate vias sit in the row gaps, off the capm. P units reach up from even rows
+# and down from odd rows, and M units the other way, so every row gap carries the
+# vias of one side only.
 set top_via_x {P -800 M 400}
 
 array set count {XCIP 0 XCIM 0 XCSP 0 XCSM 0 XCDP 0 XCDM 0}
@@ -87,8 +89,10 @@ foreach {row kind} $row_kind {
     set y [row_y $row]
     if {$row % 2 == 0} {
         set p_cols {0 3 4 7}
+        set sign 1
     } else {
         set p_cols {1 2 5 6}
+        set sign -1
     }
     set nets [dict get $row_nets $kind]
     foreach col {0 1 2 3 4 5 6 7} {
@@ -101,24 +105,20 @@ foreach {row kind} $row_kind {
 
         set vx [expr {$x + [dict get $top_via_x $side]}]
         if {$side eq "P"} {
-            set top_net [lindex $nets 0]
-            set bottom_net [lindex $nets 1]
-            set bottom_y [expr {$y + 640}]
-            rect metal4 [expr {$vx - 118}] [expr {$y + 1500}] [expr {$vx + 118}] [expr {$y + 1862}]
-            via4 $vx [expr {$y + 1744}]
-            rect metal5 [expr {$vx - 160}] [expr {$y + 1280}] [expr {$vx + 160}] [expr {$y + 1886}]
-            lappend track($row,0) $vx
+            set up $sign
+            set top_index 0
+            set bottom_index 1
         } else {
-            set top_net [lindex $nets 3]
-            set bottom_net [lindex $nets 2]
-            set bottom_y [expr {$y - 640}]
-            rect metal4 [expr {$vx - 118}] [expr {$y - 1862}] [expr {$vx + 118}] [expr {$y - 1500}]
-            via4 $vx [expr {$y - 1744}]
-            rect metal5 [expr {$vx - 160}] [expr {$y - 1886}] [expr {$vx + 160}] [expr {$y - 1280}]
-            lappend track($row,3) $vx
+            set up [expr {-$sign}]
+            set top_index 3
+            set bottom_index 2
         }
-        via4 [expr {$x + 1700}] $bottom_y
-        lappend track($row,[expr {$side eq "P" ? 1 : 2}]) [expr {$x + 1700}]
+        rect metal4 [expr {$vx - 118}] [expr {$y + $up * 1500}] [expr {$vx + 118}] [expr {$y + $up * 1862}]
+        via4 $vx [expr {$y + $up * 1744}]
+        rect metal5 [expr {$vx - 160}] [expr {$y + $up * 1280}] [expr {$vx + 160}] [expr {$y + $up * 1886}]
+        lappend track($row,$top_index) $vx
+        via4 [expr {$x + 1700}] [expr {$y + $sign * [lindex $track_offset $bottom_index]}]
+        lappend track($row,$bottom_index) [expr {$x + 1700}]
     }
 }
 
@@ -204,7 +204,8 @@ foreach {row kind} $row_kind {
     set nets [dict get $row_nets $kind]
     foreach index {0 1 2 3} {
         set net [lindex $nets $index]
-        set y [expr {[row_y $row] + [lindex $track_offset $index]}]
+        set sign [expr {$row % 2 == 0 ? 1 : -1}]
+        set y [expr {[row_y $row] + $sign * [lindex $track_offset $index]}]
         set xs $track($row,$index)
         lappend xs $riser_x($net)
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 160}]
@@ -366,7 +367,16 @@ proc channel_nets {row kind} {
 }
 
 set channels {A {} B {} C {} D {}}
-dict set channels A [channel_nets $n_row sd]
+# The summing nodes take the tracks of channel A next to the row, with DC nets below
+# them, so their spines cross no switching track there.
+set quiet {VCMI VREFN G1P G1M S1P S1M}
+set a_nets {}
+foreach net [channel_nets $n_row sd] {
+    if {$net ni $quiet} {
+        lappend a_nets $net
+    }
+}
+dict set channels A [concat [lreverse $quiet] $a_nets]
 dict set channels B [channel_nets $n_row gate]
 dict set channels C [channel_nets $p_row gate]
 dict set channels D [channel_nets $p_row sd]
@@ -498,23 +508,36 @@ foreach key [array names pins] {
 
 set taken {}
 foreach net $fixed {
-    lappend taken $riser_x($net) 320
+    foreach x $riser_x($net) {
+        lappend taken $x 320
+    }
 }
 lappend taken $left_dummy_x 320 $right_dummy_x 320
 
-proc free_x {want} {
-    global taken
+# Other risers keep clear of the summing-node tracks near the centre, and a net with
+# pins on both sides gets a mirrored pair of risers.
+set keep_out 3600
+
+proc clear_x {x} {
+    global taken array_centre keep_out
+    if {abs($x - $array_centre) < $keep_out} {
+        return 0
+    }
+    foreach {other room} $taken {
+        if {abs($x - $other) < $room} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc free_x {want pair} {
+    global array_centre
     set step 160
     for {set k 0} {$k < 400} {incr k} {
         foreach x [list [expr {$want + $k * $step}] [expr {$want - $k * $step}]] {
-            set clear 1
-            foreach {other room} $taken {
-                if {abs($x - $other) < $room} {
-                    set clear 0
-                    break
-                }
-            }
-            if {$clear} {
+            set mirror [expr {2 * $array_centre - $x}]
+            if {[clear_x $x] && (!$pair || [clear_x $mirror])} {
                 return $x
             }
         }
@@ -534,9 +557,25 @@ foreach net [lsort [array names net_channels]] {
         lappend xs {*}$pins($channel,$net)
     }
     set xs [lsort -integer $xs]
-    set want [expr {[lindex $xs [expr {[llength $xs] / 2}]] / 160 * 160}]
-    set riser_x($net) [free_x $want]
-    lappend taken $riser_x($net) 160
+    set low [lindex $xs 0]
+    set high [lindex $xs end]
+    if {$low < $array_centre && $high > $array_centre} {
+        set spread {}
+        foreach x $xs {
+            lappend spread [expr {abs($x - $array_centre)}]
+        }
+        set spread [lsort -integer $spread]
+        set half [lindex $spread [expr {[llength $spread] / 2}]]
+        set want [expr {($array_centre - max($half, $keep_out)) / 160 * 160}]
+        set x [free_x $want 1]
+        set riser_x($net) [list $x [expr {2 * $array_centre - $x}]]
+    } else {
+        set want [expr {[lindex $xs [expr {[llength $xs] / 2}]] / 160 * 160}]
+        set riser_x($net) [free_x $want 0]
+    }
+    foreach x $riser_x($net) {
+        lappend taken $x 160
+    }
 }
 
 # CHANNEL TRACKS
@@ -546,8 +585,10 @@ foreach key [lsort [array names track_y]] {
     set y $track_y($key)
     set xs $pins($key)
     if {[info exists riser_x($net)]} {
-        lappend xs $riser_x($net)
-        via3 $riser_x($net) $y
+        foreach x $riser_x($net) {
+            lappend xs $x
+            via3 $x $y
+        }
         if {![info exists riser_bottom($net)] || $y < $riser_bottom($net)} {
             set riser_bottom($net) $y
         }
@@ -564,8 +605,9 @@ foreach key [lsort [array names track_y]] {
 }
 
 foreach net [array names riser_x] {
-    set x $riser_x($net)
-    rect metal4 [expr {$x - 40}] [expr {$riser_bottom($net) - 60}] [expr {$x + 40}] [expr {$riser_top($net) + 60}]
+    foreach x $riser_x($net) {
+        rect metal4 [expr {$x - 40}] [expr {$riser_bottom($net) - 60}] [expr {$x + 40}] [expr {$riser_top($net) + 60}]
+    }
 }
 
 # PORT LABELS
@@ -579,7 +621,7 @@ foreach net $ports {
         box values $vdd_left [expr {$p_top - 23}] [expr {$vdd_left + 100}] [expr {$p_top + 23}]
         label $net c metal1
     } elseif {[info exists riser_x($net)]} {
-        set x $riser_x($net)
+        set x [lindex $riser_x($net) 0]
         box values [expr {$x - 40}] [expr {$riser_bottom($net) - 60}] [expr {$x + 40}] [expr {$riser_bottom($net) + 40}]
         label $net c metal4
     } elseif {[info exists pins(A,$net)] || [info exists pins(B,$net)] || [info exists pins(C,$net)] || [info exists pins(D,$net)]} {
