@@ -54,9 +54,9 @@ XCIP18 F1P O1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCIP19 F1P O1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * P SIDE LEVEL SHIFTERS
-* C_DS keeps its top plate on G1 and its bottom plate on S1. The bottom plate's parasitic
-* to substrate adds little to S1, which carries Cs1 and Ci1, but would divide the OTA input
-* at G1, where only C_DS and the pair's gate sit.
+* C_DS has its top plate on G1 and its bottom plate on S1. The four bottom plates add about
+* 27 fF to substrate, a small part of S1 beside Cs1 and Ci1, while at G1 they would divide
+* the OTA input against C_DS and the pair's gate.
 XCDP0 G1P S1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ C_DS = 2 pF, ten times the pair's gate
 XCDP1 G1P S1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCDP2 G1P S1P sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

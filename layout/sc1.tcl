@@ -1,6 +1,4 @@
-# Coordinates are in Magic internal units (5 nm), origin at the lower left of the MIM array.
-
-snap internal
+snap internal                   ;# every coordinate below is in 5 nm units
 load sc1
 
 # PAINT AND VIAS
@@ -10,7 +8,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via1 and via2 need extra metal in one direction, which is taken along y here
+# via1 and via2 need extra metal in one direction, taken along y unless told
 proc via1 {x y {along y}} {
     if {$along eq "y"} {
         rect metal1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
@@ -470,8 +468,8 @@ foreach f $p_row {
 }
 
 # SUPPLY RAILS
-# The guard rings' metal1 is joined into one rail on each row, and both rails run out
-# under the dummy columns, where VSS climbs to the ring.
+# The guard rings' metal1 is joined into one rail on each row. The VSS rail runs out
+# under both dummy columns, where it climbs to the ring.
 set rail_left [expr {$left_dummy_x - 300}]
 set rail_right [expr {$right_dummy_x + 300}]
 rect metal1 $rail_left [expr {$n_bottom - 23}] $rail_right [expr {$n_bottom + 23}]
@@ -495,7 +493,8 @@ foreach x [list $left_dummy_x $right_dummy_x] {
 }
 
 # CHANNEL RISERS
-# A net with pins in more than one channel, or a port, gets one metal4 riser.
+# A net with pins in more than one channel gets a metal4 riser. Other ports are
+# labelled on their tracks.
 set ports {
     INP INM VCM VREFP VREFN VCMI S1P S1M G1P G1M O1P O1M P1 P1B P1D P1DB P2 P2B P2D P2DB
     SP1P SN1P SP1M SN1M CAL_SHORT RST RST_N VDD VSS
