@@ -39,7 +39,7 @@ xp90 gp90 gp90 sp90 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 ip135 gp135 0 {100n/0.15}
 xp135 gp135 gp135 sp135 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-.tran 0.1n 4.05u 0 0.2n
+.tran 0.1n 4.2u 0 0.2n
 
 .control
 save v(xcore.p1) v(xcore.p1b) v(xcore.p1d) v(xcore.p1db) v(xcore.p2) v(xcore.p2b) v(xcore.p2d) v(xcore.p2db)
@@ -182,8 +182,8 @@ let main_low = (v(xcore.p1) lt v(xcore.p2))*v(xcore.p1) + (v(xcore.p1) ge v(xcor
 let delayed_low = (v(xcore.p1d) lt v(xcore.p2d))*v(xcore.p1d) + (v(xcore.p1d) ge v(xcore.p2d))*v(xcore.p2d)
 let main_both = 10
 let delayed_both = 10
-meas tran main_both max main_low from=0.3u to=4.05u
-meas tran delayed_both max delayed_low from=0.3u to=4.05u
+meas tran main_both max main_low from=0.3u to=4.2u
+meas tran delayed_both max delayed_low from=0.3u to=4.2u
 let apart = (main_both lt half) and (delayed_both lt half)
 
 if levels and apart and (lost = 0)

@@ -6,8 +6,8 @@ OTA1 CMFB recovery from a common-mode step of more than 100 mV on the int1 outpu
 * COMMON-MODE STEP
 * Two equal bench capacitors put the same charge on both outputs.
 vstep stepx 0 pwl(0 0 {tstep} 0 {tstep+1n} 1)
-cstp stepx o1p 0.2p
-cstm stepx o1m 0.2p
+cstp stepx o1p 0.3p
+cstm stepx o1m 0.3p
 
 .control
 set num_threads=1

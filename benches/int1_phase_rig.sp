@@ -84,5 +84,9 @@ lg1p g1r vcmi 1e12
 lg1m g1rm vcmi 1e12
 ls1p s1p vrefn 1e12
 ls1m s1m vrefn 1e12
-ecmc cmcx 0 vol='v(vbp1)+(v(o1p)+v(o1m))/2-v(vcm)'
+* ecmc is held above 0.2 V. Unclamped, it can take CMC below ground, where the P1 refresh
+* switches conduct from their sources and pull VBP1 down with it, and the operating point
+* then settles with O1 near ground (seen at sf, 1.62 V, -40 C). In the circuit CMC is a
+* capacitor node between the load gates and never leaves the rails.
+ecmc cmcx 0 vol='max(0.2, v(vbp1)+(v(o1p)+v(o1m))/2-v(vcm))'
 lcmc cmcx cmc 1e12

@@ -34,8 +34,9 @@ def revision():
 
 
 def report(argv, returncode, output, table):
-    failures = [line for line in output if ' missed ' in line or 'not measured' in line
-                or 'rror' in line or line.startswith('FAIL')]
+    failures = [line for line in output
+                if (line.startswith('row ') and (', missed' in line or 'not measured' in line))
+                or 'Error' in line or 'Traceback' in line]
     lines = [
         '# Crossing runs',
         '',
