@@ -8,7 +8,17 @@ high together.
 
 The first sizing (0.3 pF) met t_d of 3.96 ns and t_no of 5.56 ns at ff_hot with 250 fF on
 every phase. Inside the whole modulator the phases carry less than that, and a scratch
-run of the core at ff_hot gave t_d of 1.8 ns and t_no of 3.0 ns. The clkgen bench now
-loads clkgen with the whole modulator instead of bench capacitors, and the delay loads are
-0.8 pF: t_d 4.43 ns and t_no 6.13 ns at ff_hot, dead time 31.7 ns at ss_cold (clkgen
-bench under signoff sim).
+run of the core at ff_hot (not kept) gave t_d of 1.8 ns and t_no of 3.0 ns. The clkgen
+bench then loaded clkgen with the whole modulator, and 0.8 pF delay loads gave t_d
+4.43 ns and t_no 6.13 ns at clkgen's outputs at ff_hot.
+
+Those figures were taken at clkgen's outputs at half supply, but the Cs1 input gates are
+driven by ENI and ENIB, which sc1 makes from P1D through a NOR and an inverter. Measured
+at the switches' gates and thresholds (doc/blocks.md, "Switch timing"), the first
+integrator's t_no was 4.88 ns at ff_hot, and 5.16 ns once the clock nets carried their
+route loads, below the 5 ns of the plan or with no margin (`signoff sim
+signoff/olenta.toml clkgen --corner ff_hot` at commit 1286137 with the earlier loads).
+
+Fix: delay loads of 1.15 pF (24 x 24 um). The same command at commit 1286137 gives
+t_d 5.82 ns and t_no 7.32 ns at ff_hot on the schematic. The figures of the sign-off run
+are in the README.
