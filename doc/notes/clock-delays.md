@@ -17,7 +17,8 @@ driven by ENI and ENIB, which sc1 makes from P1D through a NOR and an inverter. 
 at the switches' gates and thresholds (doc/blocks.md, "Switch timing"), the first
 integrator's t_no was 4.88 ns at ff_hot, and 5.16 ns once the clock nets carried their
 route loads, below the 5 ns of the plan or with no margin (`signoff sim
-signoff/olenta.toml clkgen --corner ff_hot` at commit 1286137 with the earlier loads).
+signoff/olenta.toml clkgen --corner ff_hot` on the uncommitted tree just before commit
+1286137, with 0.8 pF delay loads).
 
 Fix: delay loads of 1.15 pF (24 x 24 um). The same command at commit 1286137 gives
 t_d 5.82 ns and t_no 7.32 ns at ff_hot on the schematic. The figures of the sign-off run
