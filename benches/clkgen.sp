@@ -68,7 +68,9 @@ echo "switch levels: lvt at 0.45 V $&on_lvt45, lvt at 0.9 V $&on_lvt90, nfet at 
 
 * CONDUCTION MARGINS
 * Each margin is positive while at least one switch of its group conducts, so a group
-* turns off where its margin falls through zero and on where it rises through zero.
+* turns off where its margin falls through zero and on where it rises through zero. A
+* margin named first is the smaller of two bottom plates' margins, so it falls through
+* zero where the first of them opens, which is where t_d is taken.
 * Cs1: top plate S1 to VREFN in P1 and S1 to Ci1 in P2, bottom plate on the input TG in
 * P1 and on a reference switch of either side in P2.
 let s1_top1 = v(xcore.p1) - on_lvt45
@@ -83,6 +85,7 @@ let refm_p = on_p135 - v(xcore.sp1m)
 let ref_p = (refp_n gt refp_p)*refp_n + (refp_n le refp_p)*refp_p
 let ref_m = (refm_n gt refm_p)*refm_n + (refm_n le refm_p)*refm_p
 let s1_bot2 = (ref_p gt ref_m)*ref_p + (ref_p le ref_m)*ref_m
+let s1_bot2_first = (ref_p lt ref_m)*ref_p + (ref_p ge ref_m)*ref_m
 
 * Cs2 and Cd2: top plate to G2 in P1 and to VCM in P2 (TGs), Cs2 bottom plate to VCM in
 * P1D and to O1 in P2D, Cd2 bottom plate to a reference in P1D and to VCM in P2D.
@@ -103,14 +106,15 @@ let d2p = (d2p_n gt d2p_p)*d2p_n + (d2p_n le d2p_p)*d2p_p
 let d2m = (d2m_n gt d2m_p)*d2m_n + (d2m_n le d2m_p)*d2m_p
 let d2 = (d2p gt d2m)*d2p + (d2p le d2m)*d2m
 let s2_bot1 = (b1 gt d2)*b1 + (b1 le d2)*d2
+let s2_bot1_first = (b1 lt d2)*b1 + (b1 ge d2)*d2
 let b2_n = v(xcore.p2d) - on_lvt90
 let b2_p = on_p90 - v(xcore.p2db)
 let s2_bot2 = (b2_n gt b2_p)*b2_n + (b2_n le b2_p)*b2_p
 
 * EDGES
 * Two cycles of conversion, so both values of the bit are seen. In each transition the
-* top plate opens, then the bottom plate (t_d), then the next phase's first switch closes
-* (t_no).
+* top plate opens, then every bottom plate (t_d to the first of them), then the next
+* phase's first switch closes (t_no from the last bottom plate).
 let t_d = 1e30
 let t_no = 1e30
 let lost = 0
@@ -124,39 +128,46 @@ foreach cycle 2 3
     let stop = start + 0.2u
     let top_off = -1
     let bot1_off = -1
+    let bot1_first = -1
     let next1_on = -1
     let next1b_on = -1
     let top2_off = -1
     let bot2_off = -1
+    let bot2_first = -1
     let next2_on = -1
     let next2b_on = -1
     if $edge = 1
       meas tran top_off when s1_top1=0 fall=1 from=$&start to=$&stop
       meas tran bot1_off when s1_bot1=0 fall=1 from=$&start to=$&stop
+      meas tran bot1_first when s1_bot1=0 fall=1 from=$&start to=$&stop
       meas tran next1_on when s1_top2=0 rise=1 from=$&start to=$&stop
       meas tran next1b_on when s1_bot2=0 rise=1 from=$&start to=$&stop
       meas tran top2_off when s2_top1=0 fall=1 from=$&start to=$&stop
       meas tran bot2_off when s2_bot1=0 fall=1 from=$&start to=$&stop
+      meas tran bot2_first when s2_bot1_first=0 fall=1 from=$&start to=$&stop
       meas tran next2_on when s2_top2=0 rise=1 from=$&start to=$&stop
       meas tran next2b_on when s2_bot2=0 rise=1 from=$&start to=$&stop
     else
       meas tran top_off when s1_top2=0 fall=1 from=$&start to=$&stop
       meas tran bot1_off when s1_bot2=0 fall=1 from=$&start to=$&stop
+      meas tran bot1_first when s1_bot2_first=0 fall=1 from=$&start to=$&stop
       meas tran next1_on when s1_top1=0 rise=1 from=$&start to=$&stop
       meas tran next1b_on when s1_bot1=0 rise=1 from=$&start to=$&stop
       meas tran top2_off when s2_top2=0 fall=1 from=$&start to=$&stop
       meas tran bot2_off when s2_bot2=0 fall=1 from=$&start to=$&stop
+      meas tran bot2_first when s2_bot2=0 fall=1 from=$&start to=$&stop
       meas tran next2_on when s2_top1=0 rise=1 from=$&start to=$&stop
       meas tran next2b_on when s2_bot1=0 rise=1 from=$&start to=$&stop
     end
     let seen = (top_off gt 0) and (bot1_off gt 0) and (next1_on gt 0) and (next1b_on gt 0)
     let seen = seen and (top2_off gt 0) and (bot2_off gt 0) and (next2_on gt 0) and (next2b_on gt 0)
+    let seen = seen and (bot1_first gt 0) and (bot2_first gt 0)
     if seen
       let next1 = (next1_on lt next1b_on)*next1_on + (next1_on ge next1b_on)*next1b_on
       let next2 = (next2_on lt next2b_on)*next2_on + (next2_on ge next2b_on)*next2b_on
-      let d1 = (bot1_off - top_off)*1e9
+      let d1 = (bot1_first - top_off)*1e9
       let no1 = (next1 - bot1_off)*1e9
-      let d2 = (bot2_off - top2_off)*1e9
+      let d2 = (bot2_first - top2_off)*1e9
       let no2 = (next2 - bot2_off)*1e9
       echo "cycle $cycle edge $edge: int1 t_d $&d1 ns t_no $&no1 ns, int2 t_d $&d2 ns t_no $&no2 ns"
       let k = ($edge - 1)*2

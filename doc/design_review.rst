@@ -148,7 +148,8 @@ than what they claimed.
      - The clkgen bench measures at the switches' gates, at thresholds that it takes
        from diode-connected copies of each switch type, for both integrators. The
        first run there gave 4.88 ns, so the circuit was mended: the delay loads of
-       clkgen grew from 0.8 to 1.15 pF.
+       clkgen grew from 0.8 to 1.15 pF, and after the crossing runs the slow nodes
+       became internal, with every delayed complement a restored edge.
      - ``clkgen`` bench, rows ``clk_t_d`` and ``clk_t_no`` at ff_hot, and the planted
        fault ``clkgen_load_on_phase``.
    * - 14

@@ -23,3 +23,18 @@ signoff/olenta.toml clkgen --corner ff_hot` on the uncommitted tree just before 
 Fix: delay loads of 1.15 pF (24 x 24 um). The same command at commit 1286137 gives
 t_d 5.82 ns and t_no 7.32 ns at ff_hot on the schematic. The figures of the sign-off run
 are in the README.
+
+The crossing run then found the Cs2 bottom plate opening 0.07 to 0.12 ns before its top
+plate at fs, 1.62 V, -40 C (`make crossings`, and the clkgen bench at that corner with
+t_d taken to the first bottom plate that opens). There the lvt half of a 0.9 V TG never
+conducts, and the PMOS half turns off when its gate passes 0.09 V. P1DB and P2DB were the
+slow nodes themselves, and a slow edge passes 0.09 V almost as soon as it starts, before
+the top plate's P1B or P2B, which come two gates after CLK.
+
+Fix: the slow nodes are now internal (P1S, P2S), and P1DB and P2DB are inverted from P1D
+and P2D, so every delayed complement is a restored edge that follows its delayed phase.
+clkgen has 12 cells and refsel 9, one more than the 20 that the CPU plan assumed. At
+fs_cold the second integrator's t_d is then 12.6 ns, and at ff_hot t_d is 6.30 ns and
+t_no 7.03 ns with the drawn blocks extracted (`signoff sim signoff/olenta.toml clkgen
+--corner ff_hot` and the crossing configuration's clkgen at fs_cold, on the uncommitted
+tree before the commit that made this change).
