@@ -28,8 +28,8 @@ def command(cores):
 
 def revision():
     result = subprocess.run(['git', 'rev-parse', '--short', 'HEAD'], capture_output=True, text=True)
-    dirty = subprocess.run(['git', 'status', '--porcelain', '--untracked-files=no'],
-                           capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(['git', 'status', '--porcelain', '--untracked-files=no', '--', '.',
+                            f':!{REPORT}'], capture_output=True, text=True).stdout.strip()
     return result.stdout.strip() + (' with uncommitted changes' if dirty else '')
 
 
