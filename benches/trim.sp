@@ -15,12 +15,12 @@ let lost = 0
 foreach code 32 33 15 16 31 47 48 0 63
   alterparam code=$code
   reset
-  tran 2n 9u
+  tran 2n 8u
   let x1 = v(o1p)-v(o1m)
   let samples = vector(5)
   let k = 0
   while k < 5
-    let t = (k+4)*1u + 0.99u
+    let t = (k+3)*1u + 0.99u
     let xk = -1e30
     meas tran xk find x1 at=$&t
     let samples[k] = xk

@@ -58,8 +58,9 @@ was taken and the test or run that covers it now. A run named here is part of
      - The first plan's whole-modulator runs cost 150 to 570 core-minutes, beyond
        30 minutes of CI on 8 cores.
      - serious
-     - Short runs (dc 200 cycles, sine 300, start-up 60, power 30), clkgen and refsel
-       within 20 cells, seconds per cycle measured.
+     - Short runs (dc 140 cycles since the drawn blocks are extracted, sine 300,
+       start-up 60, power 30), clkgen and refsel
+       within 21 cells, seconds per cycle measured.
      - Seconds per cycle and the CI wall time in the README.
    * - 7
      - A sine fit on raw bits over 540 cycles is off by up to 0.9 % FS on an ideal

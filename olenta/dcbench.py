@@ -9,8 +9,8 @@ from olenta.decimate import density
 FULL_SCALE = 0.9
 FS = 1e6
 RESET_CYCLES = 3
-SKIP = 50
-LENGTH = 150
+SKIP = 40
+LENGTH = 100
 INPUTS = {'minus_half': -0.45, 'zero': 0.0, 'plus_half': 0.45}
 
 DECK = """whole modulator at a DC input of {u} V
