@@ -40,49 +40,99 @@ The blocks, their ports and the clock phases are in doc/blocks.md.
 
 ## Results
 
-All figures come from one run of the test command, `make test` in a clean clone of
-commit bdfacb9 on 2026-12-23 (`signoff run signoff/olenta.toml`, report in
-build/signoff/olenta/report.json). They are schematic figures: transistors with junction
-areas and estimated wire loads, corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
-high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Noise is an estimate from
-.noise, because ngspice has no periodic noise analysis.
+All figures come from one run of the test command, `make test`, in a clean clone of
+commit f18b5f3 on 2026-12-23 with an empty HOME (`.ci/run`, 1720 s; report in
+build/signoff/olenta/report.json). ota1, sc1 and trim are drawn, and every bench that
+holds them simulates their extracted netlists (Magic, capacitance only). bias, ota2, sc2,
+the comparator, clkgen and refsel are schematics with junction areas and estimated wire
+loads (doc/blocks.md, "Floorplan and route loads"). signoff prints "met on the schematic"
+for these mixed netlists. The column "Netlist" says which of the drawn blocks a bench
+holds. The schematic column keeps the figures of the CI run of bdfacb9, before any block
+was drawn; where the bench changed since, it says so. Corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+Noise is an estimate from .noise, because ngspice has no periodic noise analysis.
 
-| Row | Limit | Worst figure | Range over the runs | Bench |
-|---|---|---|---|---|
-| In-band input noise, 10 Hz to 1 kHz | at most 15 uV rms | 11.06 uV rms (ff_hot) | 9.96 to 11.06 | noise |
-| First-integrator settling to 0.05 % | at most 350 ns | 157 ns (ss_cold) | ss_cold only | settling |
-| OTA1 phase margin, worse of P1 and P2 | at least 55 deg | 82.5 deg (ss_cold) | 82.5 to 97.8 | ota1_loop |
-| OTA2 phase margin, worse of P1 and P2 | at least 55 deg | 84.5 deg (ff_hot) | 84.5 to 86.7 | ota2_loop |
-| Input offset before trim, 30 mismatch samples | within ±12 mV | 0.66 mV (tt, sample 21) | -0.07 to 0.66 | offset |
-| Trim range, smaller end | at least 12 mV | 14.45 mV (ff_hot) | 14.45 to 15.43 | trim |
-| Power at 1.8 V, 27 C | at most 0.72 mW | 0.216 mW (tt) | tt only | power |
-| OTA1 CMFB recovery | at most 10 us | 4.74 us (ff_hot) | 2.74 to 4.74 | cmfb1 |
-| OTA2 CMFB recovery | at most 10 us | 0.078 us (ff_hot) | 0.074 to 0.078 | cmfb2 |
-| Start-up from a supply ramp | at most 50 us | 24.95 us (ff_hot) | 22.95 to 24.95 | startup |
-| Slow sine amplitude error, whole modulator | at most 1 % FS | 0.037 % FS (tt) | tt only | sine |
-| DC error at 0 and ±0.45 V, whole modulator | at most 1 % FS | 0.112 % FS (tt) | 0 to 0.112, 9 runs | dc |
-| Input switch R_on C, 0.45 to 1.35 V (project row) | at most 30 ns | 23.2 ns (ss_cold) | ss_cold only | ron |
-| Delay t_d (project row) | at least 3 ns | 4.43 ns (ff_hot) | ff_hot only | clkgen |
-| Non-overlap t_no (project row) | at least 5 ns | 6.13 ns (ff_hot) | ff_hot only | clkgen |
-| Comparator decision at 1 mV (project row) | at most 10 ns | 2.45 ns (ss_cold) | 0.90 to 2.45 | comparator |
-| Overlap of VREFP and VREFN selects (project row) | 0 ns | 0 ns | 0 at every corner | refsel |
-| Trim step from code 32 to 33, signed (project row) | at least 0.1 mV | 0.489 mV (tt) | 0.489 to 0.518 | trim |
+| Row | Limit | Worst figure, run of f18b5f3 | Range | Netlist | Schematic, run of bdfacb9 | Bench |
+|---|---|---|---|---|---|---|
+| In-band input noise, 10 Hz to 1 kHz | at most 15 uV rms | 8.04 uV rms (ff_hot) | 6.74 to 8.04 | ota1, sc1, trim extracted | 11.06 (estimate counted the P2 kT/C twice) | noise |
+| First-integrator settling to 0.05 % | at most 350 ns | 187.6 ns (ss_cold) | ss_cold only | extracted | 157 | settling |
+| OTA1 phase margin, worse of P1 and P2 | at least 55 deg | 75.6 deg (ss_cold) | 75.6 to 90.8 | extracted | 82.5 (voltage injection only) | ota1_loop |
+| OTA2 phase margin, worse of P1 and P2 | at least 55 deg | 84.5 deg (ff_hot) | 84.5 to 86.7 | schematic | 84.5 | ota2_loop |
+| Input offset before trim, 30 mismatch samples | within 12 mV | 1.58 mV (tt, sample 23) | 1.07 to 1.58 | extracted | 0.66 | offset |
+| Trim range, smaller end | at least 12 mV | 13.60 mV (ff_hot) | 13.60 to 14.53 | extracted | 14.45 | trim |
+| Power at 1.8 V, 27 C | at most 0.72 mW | 0.220 mW (tt) | tt only | extracted | 0.216 | power |
+| OTA1 CMFB recovery | at most 10 us | 4.24 us (ff_hot) | 2.74 to 4.24 | extracted | 4.74 (smaller step) | cmfb1 |
+| OTA2 CMFB recovery | at most 10 us | 0.078 us (ff_hot) | 0.074 to 0.078 | schematic | 0.078 | cmfb2 |
+| Start-up from a supply ramp | at most 50 us | 23.95 us (ss_cold) | 22.95 to 23.95 | extracted | 24.95 | startup |
+| Slow sine amplitude error, whole modulator | at most 1 % FS | 0.047 % FS (tt) | tt only | extracted | 0.037 | sine |
+| DC error at 0 and 0.45 V of either sign, whole modulator | at most 1 % FS | 0.163 % FS (tt) | 0.015 to 0.163 | extracted | 0.112 (150-cycle window) | dc |
+| Input switch R_on C, 0.45 to 1.35 V (project row) | at most 30 ns | 24.6 ns (ss_cold) | ss_cold only | one switch | 23.2 | ron |
+| t_d at the switch gates (project row) | at least 3 ns | 6.30 ns (ff_hot) | ff_hot only | extracted | 4.43 (at clkgen's outputs) | clkgen |
+| t_no at the switch gates (project row) | at least 5 ns | 7.03 ns (ff_hot) | ff_hot only | extracted | 6.13 (at clkgen's outputs) | clkgen |
+| Comparator decision at 1 mV (project row) | at most 10 ns | 2.49 ns (ss_cold) | 0.92 to 2.49 | schematic | 2.45 | comparator |
+| Overlap of VREFP and VREFN selects (project row) | 0 ns | 0 ns | 0 at every corner | schematic | 0 | refsel |
+| BS bits latched wrong, reset included (project row) | 0 | 0 | 0 at every corner | schematic | 0 | refsel |
+| Trim step from code 32 to 33, signed (project row) | at least 0.1 mV | 0.432 mV (tt) | 0.432 to 0.476 | extracted | 0.489 (six-step measure) | trim |
+| Smallest trim step at the carries, 30 samples (project row) | at least 0.1 mV | 0.361 mV (sample 1) | 0.361 to 0.462 | extracted | not run | trim |
+| Largest trim step at the carries, 30 samples (project row) | at most 0.8 mV | 0.524 mV (sample 16) | 0.447 to 0.524 | extracted | not run | trim |
+
+The drawn blocks have their own configurations, each with DRC (the kit's KLayout deck and
+Magic), LVS (Magic and Netgen) and one row on the extracted block, all SIGNOFF PASS in
+the same run:
+
+| Block | Size | Area | Row | tt | ss_cold | ff_hot | Picture |
+|---|---|---|---|---|---|---|---|
+| ota1 | 58.4 x 113.1 um | 6,607 um2 | open-loop DC gain, at least 60 dB | 66.1 dB | 65.7 dB | 65.5 dB | doc/plots/layout_ota1.png |
+| sc1 | 237.8 x 248.1 um | 59,001 um2 | Cs1/Ci1 within 1 % of 0.2 | 0.19976 | 0.19979 | 0.19972 | doc/plots/layout_sc1.png |
+| trim | 123.9 x 94.8 um | 11,749 um2 | MSB-to-LSB charge within 1 % of 32 | 32.03 | 32.03 | 32.04 | doc/plots/layout_trim.png |
+
+- ota1 has its lvt input pair as a common centroid over two rows (ABBA over BAAB) with
+  end dummies, the tail, cascode and load pairs matched about the same axis, and the CMFB
+  capacitors mirrored about it. Every finger is at least 7 um wide, because the kit's
+  models change bin there (doc/notes/ota1-layout.md).
+- sc1 has the Cs1, Ci1 and C_DS units of both sides in one 8 x 7 array, interdigitated
+  about its centre, in a ring of dummy units, with S1 and G1 of both sides side by side
+  down the centre. C_DS keeps its bottom plate on S1, where it adds about 0.2 % to the
+  summing node, because on G1 it would attenuate the OTA input by about 1 %.
+- trim has the units of both arrays interleaved in a 16 x 8 array so that bits 1 to 5
+  have their centroids at the centre, with a ring of dummies, the bridge capacitors under
+  the S1 ports, and bottom-plate wires shielded from XP and XM (doc/notes/layout-trim.md).
+
+Two planted faults are caught in the same run: a clkgen delay load hung on P2D instead of
+its slow node (row clk_t_no, in signoff/olenta.toml) and ota1 drawn with 5 um tail and
+load fingers, which LVS accepts but which move the O1 common mode (row ota1_gain, in
+signoff/ota1.toml).
+
+The crossings of the specification's ranges that the CI corners do not visit (ss at
+1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, sf and fs at 1.62 V and
+-40 C, typical transistors with high and with low passives) were run once outside CI
+with the drawn blocks extracted, by `make crossings` at commit 0f869c6. Every row of
+each block's shortest bench is met there, and doc/crossings.md records the command, the
+figures and the failures that the earlier runs of that day found and that were mended
+(a bench source in the one-phase rig, the cmfb1 step, and the clkgen phase complements).
+Settling is slowest at ff, 1.98 V, -40 C (277.8 ns), where the O1 common mode is still
+0.27 V high five cycles after reset.
 
 Not yet met, because the parts are not built: the model's agreement with the transistors
 on DC density, SNDR in the model, residual offset after calibration, and the calibration
 logic's bench, reset test and flow rows. They are listed with their reasons in
-signoff/pending, with the planted faults and the layouts of ota1, sc1 and trim.
+signoff/pending, with the two planted faults that come with the model and the logic and
+the stuck-bitstream calibration case.
 
 The on-resistance of the input switch across the input range at ss_cold is plotted in
-doc/plots/ron_ss_cold.png, made by doc/plots/ron_plot.py from the ron bench (`make plots`).
+doc/plots/ron_ss_cold.png, made by doc/plots/ron_plot.py from the ron bench, and the
+layout pictures by doc/plots/layout_png.py from the built GDS (`make plots`).
 
 ## Tools
 
-The project needs ngspice 45 and Python 3 with numpy and pytest, and the sign-off
-command `signoff`, which is installed on the development machines. Sign-off is
-`signoff run signoff/olenta.toml`, and only a last line of SIGNOFF PASS is signed off.
-Until the whole specification is built the run ends in SIGNOFF OPEN, and every item
-that is not met yet is listed with its reason in signoff/pending.
+The project needs ngspice 45, Magic and Netgen (layout build, extraction and LVS), KLayout
+and its Python module (DRC and the layout pictures), Python 3 with numpy, pytest and
+matplotlib, and the sign-off command `signoff`, which is installed on the development
+machines. Sign-off is `signoff run signoff/olenta.toml` together with the drawn blocks'
+configurations (signoff/ota1.toml, signoff/sc1.toml, signoff/trim.toml), and only a last
+line of SIGNOFF PASS is signed off. Until the whole specification is built the run of
+signoff/olenta.toml ends in SIGNOFF OPEN, and every item that is not met yet is listed
+with its reason in signoff/pending.
 
 ## Commands
 
@@ -90,21 +140,20 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs the Python packages and runs the whole modulator converting a -6 dBFS sine at typical, printing its amplitude error |
-| `make test` | installs the Python packages, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
-
-`make plots` remakes the datasheet plots in doc/plots/ (it needs matplotlib).
+| `make demo` | installs the Python packages and runs the whole modulator converting a -6 dBFS sine at typical, printing its amplitude error (run `make layout` first, because the drawn blocks are simulated extracted) |
+| `make test` | installs the Python packages, runs the unit tests, builds the drawn blocks, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make layout` | builds build/layout/CELL.mag and CELL.gds from the Magic scripts in layout/ |
+| `make plots` | remakes the datasheet plots in doc/plots/ |
+| `make crossings` | runs each block's shortest bench at the crossings, outside CI, and writes doc/crossings.md |
 
 ## Simulation time
 
-Seconds per clock cycle of the whole modulator (olenta_core, 300 MOSFETs, 78 of them in the 20
-kit cells), measured on the 8-core development machine:
+The whole modulator (olenta_core with ota1, sc1 and trim extracted, their dummies and
+fingers included) took 2.5 s per clock cycle in a 30-cycle power run at tt alone on the
+8-core development machine, against 1.5 s with every block a schematic (`signoff sim
+signoff/olenta.toml power --corner tt`, with and without `--schematic`, at commit
+e39605e, the two runs side by side on their own cores). Inside the sign-off run above
+the dc bench ran at 4.9 to 5.1 s per cycle, three runs at once with the other benches.
 
-| Run | tt | ss_cold |
-|---|---|---|
-| 30 cycles, one ngspice run, machine otherwise idle | 1.33 s | 1.33 s |
-| dc bench inside the sign-off run above, 3 runs at once with the other benches | 2.89 s | 2.87 s |
-
-The whole CI run (.ci/run on a clean clone of commit bdfacb9, empty HOME) took 894 s,
-of which the sign-off's bench runs took 891 s. The longest single bench is sine at tt
-(304 cycles, about 9 minutes alone), which sets the critical path.
+The whole CI run took 1720 s, of which the spec check took 1612 s and the planted faults
+76 s. The longest single bench is sine at tt (304 cycles), which sets the critical path.
