@@ -32,7 +32,7 @@ build/layout/%.mag: layout/%.tcl
 	@test -f $@ && test -f build/layout/$*.gds || { echo "layout/$*.tcl wrote no $*.mag or $*.gds"; exit 1; }
 
 # The whole modulator converting a slow sine at typical
-demo: setup
+demo: setup layout
 	signoff sim signoff/olenta.toml sine --corner tt
 
 # Datasheet plots, from runs and layouts made here

@@ -140,7 +140,7 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs the Python packages and runs the whole modulator converting a -6 dBFS sine at typical, printing its amplitude error (run `make layout` first, because the drawn blocks are simulated extracted) |
+| `make demo` | installs the Python packages and runs the whole modulator converting a -6 dBFS sine at typical, printing its amplitude error, after building the drawn blocks, which it simulates extracted |
 | `make test` | installs the Python packages, runs the unit tests, builds the drawn blocks, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 | `make layout` | builds build/layout/CELL.mag and CELL.gds from the Magic scripts in layout/ |
 | `make plots` | remakes the datasheet plots in doc/plots/ |
