@@ -1,0 +1,92 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+VREF = 0.9        # V differential, VREFP - VREFN
+FS = 1e6
+OSR = 500
+MID_CODE = 32
+
+
+@dataclass
+class Parameters:
+    a1: float = 0.2                 # Cs1 / Ci1
+    a2: float = 0.5                 # Cs2 / Ci2
+    b2: float = 0.1                 # Cd2 / Ci2
+    gain1: float = 2000.0           # OTA1 DC gain, V/V
+    gain2: float = 1500.0           # OTA2 DC gain, V/V
+    tau1_ns: float = 11.5           # P2 loop of the first integrator, 1 / (2 pi f_unity)
+    slew1_v_us: float = 17.0        # differential, tail current over the P2 load
+    settle1_ns: float = 480.0       # time that P2 leaves for O1 to settle
+    noise_uv: float = 7.0           # in-band input noise, 10 Hz to 1 kHz
+    offset_mv: float = 0.0          # input offset at the mid code, before trim
+    trim_mv: tuple = (0.45, 0.9, 1.8, 3.6, 7.2, 14.4)   # signed shift of TRIM bits 0 to 5
+
+    def shift_mv(self, code):
+        code = np.asarray(code, dtype=int)
+        shift = np.zeros(code.shape)
+        for bit, weight in enumerate(self.trim_mv):
+            shift = shift + (((code >> bit) & 1) - ((MID_CODE >> bit) & 1)) * weight
+        return shift
+
+
+class Modulator:
+    def __init__(self, parameters, offsets_mv=0.0, seed=1):
+        self.p = parameters
+        self.offsets = np.atleast_1d(np.asarray(offsets_mv, dtype=float)) * 1e-3
+        self.lanes = self.offsets.size
+        self.random = np.random.default_rng(seed)
+        self.sigma = parameters.noise_uv * 1e-6 * np.sqrt(OSR)
+        self.shifts = 1e-3 * parameters.shift_mv(np.arange(64))
+
+        # Finite-gain SC integrators: pole and gain of Cs / Ci against OTA gain A
+        a1, a2, b2 = parameters.a1, parameters.a2, parameters.b2
+        self.pole1 = (1 + 1 / parameters.gain1) / (1 + (1 + a1) / parameters.gain1)
+        self.gain1 = 1 / (1 + (1 + a1) / parameters.gain1)
+        self.pole2 = (1 + 1 / parameters.gain2) / (1 + (1 + a2 + b2) / parameters.gain2)
+        self.gain2 = 1 / (1 + (1 + a2 + b2) / parameters.gain2)
+
+        # Settling error kept on Ci1: the share of S1 charge that Cs1 holds when P2 opens
+        self.loss1 = a1 / (1 + a1)
+        self.tau = parameters.tau1_ns * 1e-9
+        self.slew = parameters.slew1_v_us * 1e6
+        self.settle = parameters.settle1_ns * 1e-9
+
+        self.reset()
+
+    def reset(self):
+        self.q1 = np.zeros(self.lanes)
+        self.x2 = np.zeros(self.lanes)
+
+    def settle_o1(self, target):
+        # O1 returns near zero in P1, so each P2 slews and settles from zero to the whole x1.
+        # Slew then exponential tail, after Malcovati et al., "Behavioral modeling of
+        # switched-capacitor sigma-delta modulators", IEEE TCAS-I, 2003.
+        step = np.abs(target)
+        sign = np.sign(target)
+        linear = step * (1 - np.exp(-self.settle / self.tau))
+        slew_time = step / self.slew - self.tau
+        tail = step - self.slew * self.tau * np.exp(-(self.settle - slew_time) / self.tau)
+        slewing = np.where(slew_time >= self.settle, self.slew * self.settle, tail)
+        return sign * np.where(step <= self.slew * self.tau, linear, slewing)
+
+    def step(self, u_v, trim=MID_CODE):
+        vin = u_v + self.offsets + self.shifts[trim]
+        vin = vin + self.sigma * self.random.standard_normal(self.lanes)
+        y = np.where(self.x2 >= 0, 1, -1)
+
+        # P2: first integrator
+        self.q1 = self.pole1 * self.q1 + self.gain1 * self.p.a1 * (vin - y * VREF)
+        o1 = self.settle_o1(self.q1)
+        self.q1 = self.q1 - self.loss1 * (self.q1 - o1)
+
+        # next P1: second integrator
+        self.x2 = self.pole2 * self.x2 + self.gain2 * (self.p.a2 * o1 - self.p.b2 * y * VREF)
+        return y
+
+    def run(self, u_v, trim=MID_CODE):
+        u_v = np.asarray(u_v, dtype=float)
+        bits = np.empty((u_v.size, self.lanes), dtype=int)
+        for n in range(u_v.size):
+            bits[n] = self.step(u_v[n], trim)
+        return bits
