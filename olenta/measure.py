@@ -4,6 +4,7 @@ import sys
 from olenta.bitstream import sample_bits
 from olenta.decimate import density
 from olenta.sinefit import amplitude_error_pct
+from olenta.sndr import sndr
 
 FULL_SCALE = 0.9  # V differential, VREFP - VREFN
 
@@ -28,6 +29,11 @@ def parse(argv):
     sine.add_argument("--amp", type=float, required=True, help="input amplitude, V peak differential")
     sine.add_argument("--cycles", type=int, required=True, help="cycles in the record")
 
+    sndr_command = commands.add_parser("sndr", parents=[common], help="SNDR of a sine record")
+    sndr_command.add_argument("--fin", type=float, required=True, help="input frequency, Hz")
+    sndr_command.add_argument("--cycles", type=int, required=True, help="cycles in the record")
+    sndr_command.add_argument("--band", type=float, default=1e3, help="signal band, Hz")
+
     return parser.parse_args(argv)
 
 
@@ -39,10 +45,22 @@ def main(argv=None):
             value = density(bits, args.skip, args.length)
             lines = [f"density = {value:.6f}",
                      f"error_pct = {100 * abs(value - args.u / FULL_SCALE):.6f}"]
-        else:
+        elif args.command == "sine":
             bits = sample_bits(args.file, args.vdd, args.fs, args.t0, args.cycles)
             error = amplitude_error_pct(bits, args.fs, args.fin, args.amp / FULL_SCALE)
             lines = [f"amplitude_error_pct = {error:.6f}"]
+        else:
+            bits = sample_bits(args.file, args.vdd, args.fs, args.t0, args.cycles)
+            try:
+                result = sndr(bits, args.fs, args.fin, args.band)
+            except ValueError as error:
+                raise ValueError(f"{args.file}: {error}") from None
+            lines = [f"sndr_db = {result.sndr_db:.3f}",
+                     f"signal_dbfs = {result.signal_dbfs:.3f}",
+                     f"noise_dbfs = {result.noise_dbfs:.3f}",
+                     f"in_phase = {result.in_phase:.6f}",
+                     f"quadrature = {result.quadrature:.6f}",
+                     f"dc_density = {result.dc:.6f}"]
     except (OSError, ValueError) as error:
         print(f"olenta.measure {args.command}: {error}", file=sys.stderr)
         return 1
