@@ -3,8 +3,12 @@ import subprocess
 import sys
 import time
 
+import numpy as np
+
 from olenta.bitstream import sample_bits
 from olenta.decimate import density
+from olenta.model import Modulator
+from olenta.modelbench import SEED, block_parameters
 
 FULL_SCALE = 0.9
 FS = 1e6
@@ -67,6 +71,7 @@ def main():
     cycles = RESET_CYCLES + SKIP + LENGTH + 1
     print(f"seconds_per_cycle = {seconds / cycles:.3f}")
     failed = False
+    transistors = {}
     for name, (folder, code) in results.items():
         if code != 0:
             print(f"dc: ngspice failed at {name} with code {code}", file=sys.stderr)
@@ -82,9 +87,27 @@ def main():
             failed = True
             continue
         value = density(bits, SKIP, LENGTH)
+        transistors[name] = value
         print(f"density_{name} = {value:.6f}")
         print(f"error_pct = {100 * abs(value - INPUTS[name] / FULL_SCALE):.6f}")
-    return 1 if failed else 0
+    if failed:
+        return 1
+
+    # MODEL AT THE SAME CORNER
+    # The same window of the model's bits, from its own reset state, with the parameters that
+    # block runs at this corner give.
+    try:
+        parameters = block_parameters(header, netlist, os.path.join(run_dir, 'model'), os.getcwd())
+    except (OSError, ValueError, RuntimeError) as error:
+        print(f"dc: model parameters: {error}", file=sys.stderr)
+        return 1
+    for name, u in INPUTS.items():
+        modulator = Modulator(parameters, parameters.offset_mv, seed=SEED)
+        bits = modulator.run(np.full(SKIP + LENGTH, u))[:, 0]
+        value = density(bits, SKIP, LENGTH)
+        print(f"model_density_{name} = {value:.6f}")
+        print(f"model_gap_pct = {100 * abs(value - transistors[name]):.6f}")
+    return 0
 
 
 if __name__ == '__main__':

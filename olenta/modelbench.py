@@ -1,0 +1,206 @@
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from olenta import calsearch, noisebench
+from olenta.model import FS, MID_CODE, Modulator, Parameters
+from olenta.sndr import sndr
+
+LEAVES = ["bias", "ota1", "sc1", "trim", "ota2", "sc2", "comparator", "clkgen", "refsel"]
+TRIM_CODES = [33, 34, 36, 40, 48, 0]   # one bit away from 32 each
+
+# P2 load on each O1 side: Cs2, Ci1 in series with Cs1 and the S1 parasitics, the CMFB
+# capacitors and the route
+LOAD1_F = 2.5e-12
+SETTLE1_NS = 480.0   # P2 half period less the non-overlap and the delayed edge
+
+SINE_DBFS = -6.0
+SINE_HZ = 100.0
+SINE_CYCLES = 2**18
+SINE_SKIP = 2000
+SEED = 1
+
+FIGURE = re.compile(r'^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$')
+OTA1_PHASE = re.compile(r'^phase 0: gain ([-+0-9.eE]+) dB, unity gain at ([-+0-9.eE]+) Hz')
+OTA1_BIAS = re.compile(r'^bias check, phase 0: .*ota1 current ([-+0-9.eE]+) A')
+
+
+# BLOCK RUNS
+
+def inline(path, root, seen=()):
+    # The block decks load leaf cells from circuits/ for signoff, which drops them; here the
+    # leaves come from the signoff netlist, so those includes go and bench files are inlined.
+    lines = []
+    with open(os.path.join(root, path)) as deck:
+        for line in deck:
+            fields = line.split()
+            if fields and fields[0].lower() == '.include':
+                target = fields[1]
+                name = os.path.splitext(os.path.basename(target))[0]
+                if target.startswith('circuits/') and name in LEAVES:
+                    continue
+                if target.startswith('benches/') and target not in seen:
+                    lines.extend(inline(target, root, seen + (target,)))
+                    continue
+            lines.append(line)
+    return lines
+
+
+def simulate(bench, header, netlist, run_dir, root):
+    folder = os.path.join(run_dir, bench)
+    os.makedirs(folder, exist_ok=True)
+    body = inline(f'benches/{bench}.sp', root)
+    with open(os.path.join(folder, 'run.sp'), 'w') as deck:
+        deck.write(body[0])
+        deck.write(f'.include {header}\n.include {netlist}\n')
+        deck.writelines(body[1:])
+    with open(os.path.join(folder, '.spiceinit'), 'w') as init:
+        init.write(f'set sourcepath = ( {root} )\n')
+    with open(os.path.join(folder, 'run.log'), 'w') as log:
+        code = subprocess.call(['ngspice', '-b', 'run.sp'], cwd=folder,
+                               stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, 'run.log')) as log:
+        text = log.read().splitlines()
+    if code != 0:
+        raise RuntimeError(f"{bench}: ngspice exited with code {code} (log in {folder})")
+    figures = {}
+    for line in text:
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return folder, text, figures
+
+
+def need(figures, names, bench):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise RuntimeError(f"{bench}: the run printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def block_parameters(header, netlist, run_dir, root):
+    # OTA1 in its P2 loop: the loop gain sets the leak, the unity-gain point the settling
+    _, text, figures = simulate('ota1_loop', header, netlist, run_dir, root)
+    need(figures, ['pm_deg'], 'ota1_loop')
+    found = [OTA1_PHASE.match(line) for line in text]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise RuntimeError("ota1_loop: no single P2 gain and unity-gain line")
+    loop_db, unity_hz = float(found[0].group(1)), float(found[0].group(2))
+
+    _, _, figures = simulate('ota2_loop', header, netlist, run_dir, root)
+    gain2_db, = need(figures, ['gain_db'], 'ota2_loop')
+
+    folder, text, _ = simulate('noise', header, netlist, run_dir, root)
+    noise_uv = noisebench.estimate(folder)['inband_uv']
+    current = [OTA1_BIAS.match(line) for line in text]
+    current = [match for match in current if match]
+    if len(current) != 1:
+        raise RuntimeError("noise: no single P2 line with the ota1 current")
+    tail_a = float(current[0].group(1))
+
+    _, _, figures = simulate('model_trim', header, netlist, run_dir, root)
+    names = [f'input_mv_{code}' for code in [MID_CODE] + TRIM_CODES]
+    inputs = dict(zip([MID_CODE] + TRIM_CODES, need(figures, names, 'model_trim')))
+    a1 = float(np.mean(need(figures, [f'a1_{code}' for code in [MID_CODE] + TRIM_CODES], 'model_trim')))
+
+    # Bits 0 to 4 are set from 32 and bit 5 cleared, so code 0 gives minus the MSB weight.
+    offset_mv = inputs[MID_CODE]
+    weights = [inputs[code] - offset_mv for code in TRIM_CODES[:5]]
+    weights.append(offset_mv - inputs[0])
+
+    loop1 = 10 ** (loop_db / 20)
+    parameters = Parameters(
+        a1=a1,
+        gain1=loop1 * (1 + a1),
+        gain2=10 ** (gain2_db / 20),
+        tau1_ns=1e9 / (2 * np.pi * unity_hz),
+        slew1_v_us=tail_a / LOAD1_F / 1e6,
+        settle1_ns=SETTLE1_NS,
+        noise_uv=noise_uv,
+        offset_mv=offset_mv,
+        trim_mv=tuple(weights),
+    )
+    return parameters
+
+
+# MODEL RUNS
+
+def sine_sndr(parameters):
+    amplitude = 0.9 * 10 ** (SINE_DBFS / 20)
+    n = np.arange(SINE_SKIP + SINE_CYCLES)
+    u = amplitude * np.sin(2 * np.pi * SINE_HZ * n / FS)
+    modulator = Modulator(parameters, parameters.offset_mv, seed=SEED)
+    bits = modulator.run(u)[SINE_SKIP:, 0]
+    return sndr(bits, FS, SINE_HZ).sndr_db
+
+
+def calibration_offsets(parameters):
+    # Every offset within the trim range at 1/8 of the mean step, both signs, with the
+    # offset of this corner's own circuit among them.
+    step = abs(parameters.trim_mv[0])
+    low = max(-12.0, -parameters.shift_mv(63))
+    high = min(12.0, -parameters.shift_mv(0))
+    grid = np.arange(np.ceil(low / step * 8), np.floor(high / step * 8) + 1) * step / 8
+    return np.append(grid, parameters.offset_mv)
+
+
+def residuals(parameters, offsets_mv):
+    modulator = Modulator(parameters, offsets_mv, seed=SEED)
+    result = calsearch.search(lambda trim: modulator.step(0.0, trim), offsets_mv.size)
+    residual = np.abs(offsets_mv + parameters.shift_mv(result.trim))
+    return residual, result
+
+
+def main():
+    try:
+        header = os.environ['SIGNOFF_HEADER']
+        netlist = os.environ['SIGNOFF_NETLIST']
+        run_dir = os.environ['SIGNOFF_DIR']
+    except KeyError as missing:
+        print(f"model: {missing} is not set", file=sys.stderr)
+        return 1
+
+    start = time.monotonic()
+    try:
+        parameters = block_parameters(header, netlist, run_dir, os.getcwd())
+    except (OSError, ValueError, RuntimeError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    blocks = time.monotonic() - start
+    for name, value in vars(parameters).items():
+        print(f"# {name}: {value}")
+
+    start = time.monotonic()
+    sndr_db = sine_sndr(parameters)
+    sine = time.monotonic() - start
+
+    start = time.monotonic()
+    offsets = calibration_offsets(parameters)
+    residual, result = residuals(parameters, offsets)
+    search = time.monotonic() - start
+    aborted = int(np.count_nonzero(~result.done))
+    if aborted:
+        print(f"model: {aborted} of {offsets.size} calibrations aborted", file=sys.stderr)
+        return 1
+    worst = int(np.argmax(residual))
+
+    print(f"block_seconds = {blocks:.1f}")
+    print(f"sine_seconds = {sine:.1f}")
+    print(f"search_seconds = {search:.1f}")
+    print(f"offsets = {offsets.size}")
+    print(f"worst_offset_mv = {offsets[worst]:.4f}")
+    print(f"noise_uv = {parameters.noise_uv:.3f}")
+    print(f"offset_mv = {parameters.offset_mv:.4f}")
+    print(f"lsb_mv = {parameters.trim_mv[0]:.4f}")
+    print(f"sndr_db = {sndr_db:.2f}")
+    print(f"residual_mv = {residual[worst]:.4f}")
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())
