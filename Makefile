@@ -35,13 +35,26 @@ build/layout/%.mag: layout/%.tcl
 demo: setup layout
 	signoff sim signoff/olenta.toml sine --corner tt
 
-# Datasheet plots, from runs and layouts made here
+# Datasheet plots, from runs and layouts made here; each plot names the commit of its run
+RUN := $(shell git rev-parse --short HEAD)
+SIM := build/signoff/olenta.sim
+
 plots: layout
 	for cell in $(patsubst build/layout/%.mag,%,$(LAYOUTS)); do \
 	  $(PYTHON) doc/plots/layout_png.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; \
 	done
 	signoff sim signoff/olenta.toml ron --corner ss_cold
-	$(PYTHON) doc/plots/ron_plot.py build/signoff/olenta.sim.ron/spec/ron/ss_cold/ron.txt doc/plots/ron_ss_cold.png
+	$(PYTHON) doc/plots/ron_plot.py $(SIM).ron/spec/ron/ss_cold/ron.txt doc/plots/ron_ss_cold.png
+	signoff sim signoff/olenta.toml noise --corner tt
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/noise_plot.py $(SIM).noise/spec/noise/tt/noise_density.txt doc/plots/noise_tt.png \
+	  "signoff sim noise at tt, commit $(RUN), ota1, sc1 and trim extracted"
+	signoff sim signoff/olenta.toml model --corner ff_hot
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/spectrum_plot.py $(SIM).model/spec/model/ff_hot/sine_bits.npy doc/plots/spectrum_ff_hot.png \
+	  "signoff sim model at ff_hot, commit $(RUN)"
+	signoff sim signoff/plots/olenta_plots.toml dc_sweep --corner tt
+	$(PYTHON) doc/plots/dc_plot.py build/signoff/olenta_plots.sim.dc_sweep/spec/dc_sweep/tt/transistors.txt \
+	  build/signoff/olenta_plots.sim.dc_sweep/spec/dc_sweep/tt/model.txt doc/plots/dc_tt.png \
+	  "signoff sim dc_sweep at tt, commit $(RUN), ota1, sc1 and trim extracted"
 
 clean:
 	rm -rf build spec

@@ -34,10 +34,10 @@ wrdata {folder}/bs.txt v(bs)
 """
 
 
-def run_all(header, netlist, run_dir, root):
+def run_all(header, netlist, run_dir, root, inputs=INPUTS):
     jobs = {}
     start = time.monotonic()
-    for name, u in INPUTS.items():
+    for name, u in inputs.items():
         folder = os.path.join(run_dir, name)
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(folder, 'dc.sp'), 'w') as deck:
@@ -97,7 +97,7 @@ def main():
     # The same window of the model's bits, from its own reset state, with the parameters that
     # block runs at this corner give.
     try:
-        parameters = block_parameters(header, netlist, os.path.join(run_dir, 'model'), os.getcwd())
+        parameters, _ = block_parameters(header, netlist, os.path.join(run_dir, 'model'), os.getcwd())
     except (OSError, ValueError, RuntimeError) as error:
         print(f"dc: model parameters: {error}", file=sys.stderr)
         return 1

@@ -13,7 +13,7 @@ class Parameters:
     a1: float = 0.2                 # Cs1 / Ci1
     a2: float = 0.5                 # Cs2 / Ci2
     b2: float = 0.1                 # Cd2 / Ci2
-    gain1: float = 2000.0           # OTA1 DC gain, V/V
+    gain1: float = 2000.0           # OTA1 DC gain at zero output, V/V
     gain2: float = 1500.0           # OTA2 DC gain, V/V
     tau1_ns: float = 11.5           # P2 loop of the first integrator, 1 / (2 pi f_unity)
     slew1_v_us: float = 17.0        # differential, tail current over the P2 load
@@ -21,6 +21,8 @@ class Parameters:
     noise_uv: float = 7.0           # in-band input noise, 10 Hz to 1 kHz
     offset_mv: float = 0.0          # input offset at the mid code, before trim
     trim_mv: tuple = (0.45, 0.9, 1.8, 3.6, 7.2, 14.4)   # signed shift of TRIM bits 0 to 5
+    swing1_v: tuple = (-1.0, 1.0)   # lowest and highest differential O1 that OTA1 reaches
+    droop1: tuple = ((0.0,), (1.0,))   # OTA1 gain against differential output, relative to zero
 
     def shift_mv(self, code):
         code = np.asarray(code, dtype=int)
@@ -39,18 +41,19 @@ class Modulator:
         self.sigma = parameters.noise_uv * 1e-6 * np.sqrt(OSR)
         self.shifts = 1e-3 * parameters.shift_mv(np.arange(64))
 
-        # Finite-gain SC integrators: pole and gain of Cs / Ci against OTA gain A
-        a1, a2, b2 = parameters.a1, parameters.a2, parameters.b2
-        self.pole1 = (1 + 1 / parameters.gain1) / (1 + (1 + a1) / parameters.gain1)
-        self.gain1 = 1 / (1 + (1 + a1) / parameters.gain1)
+        # Finite-gain SC integrator: pole and gain of Cs / Ci against OTA gain A
+        a2, b2 = parameters.a2, parameters.b2
         self.pole2 = (1 + 1 / parameters.gain2) / (1 + (1 + a2 + b2) / parameters.gain2)
         self.gain2 = 1 / (1 + (1 + a2 + b2) / parameters.gain2)
 
         # Settling error kept on Ci1: the share of S1 charge that Cs1 holds when P2 opens
-        self.loss1 = a1 / (1 + a1)
+        self.loss1 = parameters.a1 / (1 + parameters.a1)
         self.tau = parameters.tau1_ns * 1e-9
         self.slew = parameters.slew1_v_us * 1e6
         self.settle = parameters.settle1_ns * 1e-9
+        self.low, self.high = parameters.swing1_v
+        self.droop_v = np.asarray(parameters.droop1[0], dtype=float)
+        self.droop = np.asarray(parameters.droop1[1], dtype=float)
 
         self.reset()
 
@@ -75,9 +78,12 @@ class Modulator:
         vin = vin + self.sigma * self.random.standard_normal(self.lanes)
         y = np.where(self.x2 >= 0, 1, -1)
 
-        # P2: first integrator
-        self.q1 = self.pole1 * self.q1 + self.gain1 * self.p.a1 * (vin - y * VREF)
-        o1 = self.settle_o1(self.q1)
+        # P2: first integrator, with the OTA gain taken where the output is heading
+        charge = self.p.a1 * (vin - y * VREF)
+        heading = np.clip(self.q1 + charge, self.low, self.high)
+        gain = np.maximum(self.p.gain1 * np.interp(heading, self.droop_v, self.droop), 1.0)
+        self.q1 = ((1 + 1 / gain) * self.q1 + charge) / (1 + (1 + self.p.a1) / gain)
+        o1 = np.clip(self.settle_o1(self.q1), self.low, self.high)
         self.q1 = self.q1 - self.loss1 * (self.q1 - o1)
 
         # next P1: second integrator

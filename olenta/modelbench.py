@@ -26,6 +26,7 @@ SEED = 1
 
 FIGURE = re.compile(r'^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$')
 OTA1_PHASE = re.compile(r'^phase 0: gain ([-+0-9.eE]+) dB, unity gain at ([-+0-9.eE]+) Hz')
+OTA2_PHASE = re.compile(r'^P[12]: margin .* OTA gain ([-+0-9.eE]+) dB')
 OTA1_BIAS = re.compile(r'^bias check, phase 0: .*ota1 current ([-+0-9.eE]+) A')
 
 
@@ -82,21 +83,48 @@ def need(figures, names, bench):
     return [figures[name] for name in names]
 
 
+def ota1_droop(path):
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 4 or table.shape[0] < 100:
+        raise RuntimeError(f"{path}: expected the swept output and gain, got {table.shape}")
+    output, gain = table[:, 1], table[:, 3]
+    order = np.argsort(output)
+    output, gain = output[order], gain[order]
+    zero = np.interp(0.0, output, gain)
+    if not zero > 1:
+        raise RuntimeError(f"{path}: OTA1 gain at zero output is {zero:g}")
+    points = np.linspace(output[0], output[-1], 41)
+    return tuple(points), tuple(np.interp(points, output, gain) / zero)
+
+
 def block_parameters(header, netlist, run_dir, root):
-    # OTA1 in its P2 loop: the loop gain sets the leak, the unity-gain point the settling
+    # OTA1 in its P2 loop: the loop gain sets the leak, the unity-gain point the settling.
+    # The bias checks of these decks judge their own rows; the model takes what the circuit
+    # does, so a failed check is counted and printed but does not stop it.
     _, text, figures = simulate('ota1_loop', header, netlist, run_dir, root)
-    need(figures, ['pm_deg'], 'ota1_loop')
+    checks = sum(line.startswith('bias check failed') for line in text)
     found = [OTA1_PHASE.match(line) for line in text]
     found = [match for match in found if match]
     if len(found) != 1:
         raise RuntimeError("ota1_loop: no single P2 gain and unity-gain line")
     loop_db, unity_hz = float(found[0].group(1)), float(found[0].group(2))
 
-    _, _, figures = simulate('ota2_loop', header, netlist, run_dir, root)
-    gain2_db, = need(figures, ['gain_db'], 'ota2_loop')
+    # OTA1 transfer: gain against output, relative to zero, and the swing
+    folder, _, figures = simulate('model_ota1_dc', header, netlist, run_dir, root)
+    low, high = need(figures, ['swing_low_v', 'swing_high_v'], 'model_ota1_dc')
+    droop = ota1_droop(os.path.join(folder, 'transfer.txt'))
+
+    _, text, _ = simulate('ota2_loop', header, netlist, run_dir, root)
+    checks += sum('common mode more than' in line for line in text)
+    gains = [OTA2_PHASE.match(line) for line in text]
+    gains = [float(match.group(1)) for match in gains if match]
+    if len(gains) != 2:
+        raise RuntimeError("ota2_loop: no OTA gain for both phases")
+    gain2_db = min(gains)
 
     folder, text, _ = simulate('noise', header, netlist, run_dir, root)
-    noise_uv = noisebench.estimate(folder)['inband_uv']
+    checks += sum(line.startswith('bias check failed') for line in text)
+    noise_uv = noisebench.estimate(folder, bias_check=False)['inband_uv']
     current = [OTA1_BIAS.match(line) for line in text]
     current = [match for match in current if match]
     if len(current) != 1:
@@ -124,18 +152,21 @@ def block_parameters(header, netlist, run_dir, root):
         noise_uv=noise_uv,
         offset_mv=offset_mv,
         trim_mv=tuple(weights),
+        swing1_v=(low, high),
+        droop1=droop,
     )
-    return parameters
+    return parameters, checks
 
 
 # MODEL RUNS
 
-def sine_sndr(parameters):
+def sine_sndr(parameters, run_dir):
     amplitude = 0.9 * 10 ** (SINE_DBFS / 20)
     n = np.arange(SINE_SKIP + SINE_CYCLES)
     u = amplitude * np.sin(2 * np.pi * SINE_HZ * n / FS)
     modulator = Modulator(parameters, parameters.offset_mv, seed=SEED)
     bits = modulator.run(u)[SINE_SKIP:, 0]
+    np.save(os.path.join(run_dir, 'sine_bits.npy'), bits.astype(np.int8))
     return sndr(bits, FS, SINE_HZ).sndr_db
 
 
@@ -167,7 +198,7 @@ def main():
 
     start = time.monotonic()
     try:
-        parameters = block_parameters(header, netlist, run_dir, os.getcwd())
+        parameters, checks = block_parameters(header, netlist, run_dir, os.getcwd())
     except (OSError, ValueError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -176,7 +207,7 @@ def main():
         print(f"# {name}: {value}")
 
     start = time.monotonic()
-    sndr_db = sine_sndr(parameters)
+    sndr_db = sine_sndr(parameters, run_dir)
     sine = time.monotonic() - start
 
     start = time.monotonic()
@@ -189,6 +220,7 @@ def main():
         return 1
     worst = int(np.argmax(residual))
 
+    print(f"bias_checks_failed = {checks}")
     print(f"block_seconds = {blocks:.1f}")
     print(f"sine_seconds = {sine:.1f}")
     print(f"search_seconds = {search:.1f}")

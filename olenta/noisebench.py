@@ -27,9 +27,9 @@ def read_density(path):
     return data[:, 0], data[:, 1]
 
 
-def estimate(run_dir):
+def estimate(run_dir, bias_check=True):
     figures = read_figures(os.path.join(run_dir, 'run.log'))
-    needed = ['bias_ok', 'temp_c', 'cs1_f', 'p1_sampled_v', 'p2_sampled_v']
+    needed = ['temp_c', 'cs1_f', 'p1_sampled_v', 'p2_sampled_v'] + (['bias_ok'] if bias_check else [])
     missing = [name for name in needed if name not in figures]
     if missing:
         raise ValueError(f"run.log lacks {', '.join(missing)}")
