@@ -113,6 +113,9 @@ def main():
     except ElementTree.ParseError as error:
         print(f"cal_bench: unreadable JUnit results ({error})", file=sys.stderr)
         return 1
+    if not ran:
+        print("cal_bench: the JUnit results hold no test", file=sys.stderr)
+        return 1
 
     # A case missing from the results counts as failed, and so does any test not in the list
     misses = [name for name in names if name in failed or name not in ran]
