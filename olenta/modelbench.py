@@ -137,9 +137,9 @@ def block_parameters(header, netlist, run_dir, root):
     a1 = float(np.mean(need(figures, [f'a1_{code}' for code in [MID_CODE] + TRIM_CODES], 'model_trim')))
 
     # Bits 0 to 4 are set from 32 and bit 5 cleared, so code 0 gives minus the MSB weight.
-    offset_mv = inputs[MID_CODE]
-    weights = [inputs[code] - offset_mv for code in TRIM_CODES[:5]]
-    weights.append(offset_mv - inputs[0])
+    offset_mv, = need(figures, ['offset_mv'], 'model_trim')
+    weights = [inputs[code] - inputs[MID_CODE] for code in TRIM_CODES[:5]]
+    weights.append(inputs[MID_CODE] - inputs[0])
 
     loop1 = 10 ** (loop_db / 20)
     parameters = Parameters(
