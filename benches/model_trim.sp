@@ -15,6 +15,7 @@ let lost = 0
 * after reset reads several mV off in the early window at ff_hot.
 let settled_mv = 0
 let settled_lost = 0
+let settled_run = 0
 foreach code 32 33 34 36 40 48 0
   alterparam code=$code
   reset
@@ -31,6 +32,7 @@ foreach code 32 33 34 36 40 48 0
     let swing = abs((xl1 - xl0) - (xl2 - xl1))
     let const.settled_mv = 1000*0.9*later/swing
     let const.settled_lost = (xl0 lt -1e29) | (xl1 lt -1e29) | (xl2 lt -1e29)
+    let const.settled_run = 1
   else
     tran 2n 8u
   end
@@ -66,10 +68,12 @@ setplot const
 if lost > 0
   echo "model_trim: a sample of x1 was not measured"
 end
-if settled_lost > 0
-  echo "model_trim: a late sample of x1 was not measured"
-else
-  echo "offset_mv = $&settled_mv"
+if settled_run > 0
+  if settled_lost > 0
+    echo "model_trim: a late sample of x1 was not measured"
+  else
+    echo "offset_mv = $&settled_mv"
+  end
 end
 .endc
 .end

@@ -12,6 +12,7 @@ from olenta.sndr import sndr
 
 LEAVES = ["bias", "ota1", "sc1", "trim", "ota2", "sc2", "comparator", "clkgen", "refsel"]
 TRIM_CODES = [33, 34, 36, 40, 48, 0]   # one bit away from 32 each
+TRIM_FOREACH = 'foreach code 32 33 34 36 40 48 0'
 
 # P2 load on each O1 side: Cs2, Ci1 in series with Cs1 and the S1 parasitics, the CMFB
 # capacitors and the route
@@ -51,23 +52,32 @@ def inline(path, root, seen=()):
     return lines
 
 
-def simulate(bench, header, netlist, run_dir, root):
-    folder = os.path.join(run_dir, bench)
+def start(bench, header, netlist, run_dir, root, name=None, edit=None):
+    folder = os.path.join(run_dir, name or bench)
     os.makedirs(folder, exist_ok=True)
     body = inline(f'benches/{bench}.sp', root)
+    if edit:
+        body = [edit(line) for line in body]
     with open(os.path.join(folder, 'run.sp'), 'w') as deck:
         deck.write(body[0])
         deck.write(f'.include {header}\n.include {netlist}\n')
         deck.writelines(body[1:])
     with open(os.path.join(folder, '.spiceinit'), 'w') as init:
         init.write(f'set sourcepath = ( {root} )\n')
-    with open(os.path.join(folder, 'run.log'), 'w') as log:
-        code = subprocess.call(['ngspice', '-b', 'run.sp'], cwd=folder,
+    log = open(os.path.join(folder, 'run.log'), 'w')
+    process = subprocess.Popen(['ngspice', '-b', 'run.sp'], cwd=folder,
                                stdout=log, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, 'run.log')) as log:
-        text = log.read().splitlines()
+    return name or bench, folder, process, log
+
+
+def finish(run):
+    name, folder, process, log = run
+    code = process.wait()
+    log.close()
+    with open(os.path.join(folder, 'run.log')) as handle:
+        text = handle.read().splitlines()
     if code != 0:
-        raise RuntimeError(f"{bench}: ngspice exited with code {code} (log in {folder})")
+        raise RuntimeError(f"{name}: ngspice exited with code {code} (log in {folder})")
     figures = {}
     for line in text:
         match = FIGURE.match(line)
@@ -98,10 +108,30 @@ def ota1_droop(path):
 
 
 def block_parameters(header, netlist, run_dir, root):
+    # Every deck, and every trim code, is its own ngspice run on one thread, all started
+    # together, so the bench takes as long as its longest run where cores are free.
+    def one_code(code):
+        return lambda line: line.replace(TRIM_FOREACH, f'foreach code {code}')
+    if not any(line.strip() == TRIM_FOREACH for line in inline('benches/model_trim.sp', root)):
+        raise RuntimeError(f"benches/model_trim.sp has no line '{TRIM_FOREACH}'")
+    runs = {bench: start(bench, header, netlist, run_dir, root)
+            for bench in ['ota1_loop', 'model_ota1_dc', 'ota2_loop', 'noise']}
+    for code in [MID_CODE] + TRIM_CODES:
+        runs[code] = start('model_trim', header, netlist, run_dir, root,
+                           name=f'model_trim_{code}', edit=one_code(code))
+    try:
+        results = {key: finish(run) for key, run in runs.items()}
+    finally:
+        for _, _, process, log in runs.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
+
     # OTA1 in its P2 loop: the loop gain sets the leak, the unity-gain point the settling.
     # The bias checks of these decks judge their own rows; the model takes what the circuit
     # does, so a failed check is counted and printed but does not stop it.
-    _, text, figures = simulate('ota1_loop', header, netlist, run_dir, root)
+    _, text, figures = results['ota1_loop']
     checks = sum(line.startswith('bias check failed') for line in text)
     found = [OTA1_PHASE.match(line) for line in text]
     found = [match for match in found if match]
@@ -110,11 +140,11 @@ def block_parameters(header, netlist, run_dir, root):
     loop_db, unity_hz = float(found[0].group(1)), float(found[0].group(2))
 
     # OTA1 transfer: gain against output, relative to zero, and the swing
-    folder, _, figures = simulate('model_ota1_dc', header, netlist, run_dir, root)
+    folder, _, figures = results['model_ota1_dc']
     low, high = need(figures, ['swing_low_v', 'swing_high_v'], 'model_ota1_dc')
     droop = ota1_droop(os.path.join(folder, 'transfer.txt'))
 
-    _, text, _ = simulate('ota2_loop', header, netlist, run_dir, root)
+    _, text, _ = results['ota2_loop']
     checks += sum('common mode more than' in line for line in text)
     gains = [OTA2_PHASE.match(line) for line in text]
     gains = [float(match.group(1)) for match in gains if match]
@@ -122,7 +152,7 @@ def block_parameters(header, netlist, run_dir, root):
         raise RuntimeError("ota2_loop: no OTA gain for both phases")
     gain2_db = min(gains)
 
-    folder, text, _ = simulate('noise', header, netlist, run_dir, root)
+    folder, text, _ = results['noise']
     checks += sum(line.startswith('bias check failed') for line in text)
     noise_uv = noisebench.estimate(folder, bias_check=False)['inband_uv']
     current = [OTA1_BIAS.match(line) for line in text]
@@ -131,13 +161,18 @@ def block_parameters(header, netlist, run_dir, root):
         raise RuntimeError("noise: no single P2 line with the ota1 current")
     tail_a = float(current[0].group(1))
 
-    _, _, figures = simulate('model_trim', header, netlist, run_dir, root)
-    names = [f'input_mv_{code}' for code in [MID_CODE] + TRIM_CODES]
-    inputs = dict(zip([MID_CODE] + TRIM_CODES, need(figures, names, 'model_trim')))
-    a1 = float(np.mean(need(figures, [f'a1_{code}' for code in [MID_CODE] + TRIM_CODES], 'model_trim')))
+    inputs = {}
+    a1 = []
+    for code in [MID_CODE] + TRIM_CODES:
+        _, _, figures = results[code]
+        value, gain = need(figures, [f'input_mv_{code}', f'a1_{code}'], f'model_trim_{code}')
+        inputs[code] = value
+        a1.append(gain)
+    a1 = float(np.mean(a1))
+    _, _, figures = results[MID_CODE]
+    offset_mv, = need(figures, ['offset_mv'], 'model_trim_32')
 
     # Bits 0 to 4 are set from 32 and bit 5 cleared, so code 0 gives minus the MSB weight.
-    offset_mv, = need(figures, ['offset_mv'], 'model_trim')
     weights = [inputs[code] - inputs[MID_CODE] for code in TRIM_CODES[:5]]
     weights.append(inputs[MID_CODE] - inputs[0])
 
