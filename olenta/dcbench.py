@@ -95,9 +95,10 @@ def main():
 
     # MODEL AT THE SAME CORNER
     # The same window of the model's bits, from its own reset state, with the parameters that
-    # block runs at this corner give.
+    # block runs at this corner give. TRIM stays at 32, so the bit weights are not run.
     try:
-        parameters, _ = block_parameters(header, netlist, os.path.join(run_dir, 'model'), os.getcwd())
+        parameters, _ = block_parameters(header, netlist, os.path.join(run_dir, 'model'), os.getcwd(),
+                                         trim=False)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"dc: model parameters: {error}", file=sys.stderr)
         return 1

@@ -107,26 +107,21 @@ def ota1_droop(path):
     return tuple(points), tuple(np.interp(points, output, gain) / zero)
 
 
-def block_parameters(header, netlist, run_dir, root):
-    # Every deck, and every trim code, is its own ngspice run on one thread, all started
-    # together, so the bench takes as long as its longest run where cores are free.
+def block_parameters(header, netlist, run_dir, root, trim=True):
+    # One ngspice run at a time: the sign-off run keeps every core busy, and runs started
+    # together here slowed its longest bench by more than they saved. Without trim the
+    # weights keep their defaults, which act only away from the mid code.
     def one_code(code):
         return lambda line: line.replace(TRIM_FOREACH, f'foreach code {code}')
     if not any(line.strip() == TRIM_FOREACH for line in inline('benches/model_trim.sp', root)):
         raise RuntimeError(f"benches/model_trim.sp has no line '{TRIM_FOREACH}'")
-    runs = {bench: start(bench, header, netlist, run_dir, root)
-            for bench in ['ota1_loop', 'model_ota1_dc', 'ota2_loop', 'noise']}
-    for code in [MID_CODE] + TRIM_CODES:
-        runs[code] = start('model_trim', header, netlist, run_dir, root,
-                           name=f'model_trim_{code}', edit=one_code(code))
-    try:
-        results = {key: finish(run) for key, run in runs.items()}
-    finally:
-        for _, _, process, log in runs.values():
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            log.close()
+    codes = [MID_CODE] + (TRIM_CODES if trim else [])
+    results = {}
+    for bench in ['ota1_loop', 'model_ota1_dc', 'ota2_loop', 'noise']:
+        results[bench] = finish(start(bench, header, netlist, run_dir, root))
+    for code in codes:
+        results[code] = finish(start('model_trim', header, netlist, run_dir, root,
+                                     name=f'model_trim_{code}', edit=one_code(code)))
 
     # OTA1 in its P2 loop: the loop gain sets the leak, the unity-gain point the settling.
     # The bias checks of these decks judge their own rows; the model takes what the circuit
@@ -163,7 +158,7 @@ def block_parameters(header, netlist, run_dir, root):
 
     inputs = {}
     a1 = []
-    for code in [MID_CODE] + TRIM_CODES:
+    for code in codes:
         _, _, figures = results[code]
         value, gain = need(figures, [f'input_mv_{code}', f'a1_{code}'], f'model_trim_{code}')
         inputs[code] = value
@@ -173,8 +168,10 @@ def block_parameters(header, netlist, run_dir, root):
     offset_mv, = need(figures, ['offset_mv'], 'model_trim_32')
 
     # Bits 0 to 4 are set from 32 and bit 5 cleared, so code 0 gives minus the MSB weight.
-    weights = [inputs[code] - inputs[MID_CODE] for code in TRIM_CODES[:5]]
-    weights.append(inputs[MID_CODE] - inputs[0])
+    weights = Parameters().trim_mv
+    if trim:
+        weights = [inputs[code] - inputs[MID_CODE] for code in TRIM_CODES[:5]]
+        weights.append(inputs[MID_CODE] - inputs[0])
 
     loop1 = 10 ** (loop_db / 20)
     parameters = Parameters(
