@@ -9,31 +9,42 @@ from 1.62 to 1.98 V and from -40 to 85 C.
 
 The first integrator carries the technique. A telescopic cascode OTA with an lvt input
 pair and switched-capacitor CMFB works with correlated double sampling. Its level-shift
-capacitors (C_DS and C_A) float, so the OTA input sits near 0.75 V while its output
+capacitors (C_DS and C_A) float, so the OTA input sits between 0.6 and 0.8 V while its output
 sits at mid-rail, and its offset and flicker noise are cancelled. The sampling network
 uses lvt NMOS and PMOS transmission gates with bottom-plate sampling on delayed falling
 edges. A 6-bit capacitive trim array behind a bridge capacitor injects charge at the
-first summing node.
+first summing node. The IP is olenta_core, the modulator on transistors, with
+olenta_cal, the calibration logic in SystemVerilog, which shorts the input at start-up,
+counts the bitstream and sets the trim word by a binary search. The datasheet is
+doc/datasheet.md.
 
 ## Block diagram
 
 ```
-            CAL_SHORT   TRIM[5:0]
-                |           |
- INP ---+   +---v-----------v----+      +-----------+      +------------+
-        +-->| int1               |  O1  | int2      |  O2  | comparator |  Y, YB
- INM ---+   | sc1 + ota1 + trim  |----->| sc2 + ota2|----->| StrongARM  |-----+
-            | CDS, C_DS, C_A     |      | Cs2, Cd2  |      | + SR latch |     |
-            +--------^-----------+      +-----^-----+      +-----^------+     |
-                     |  SP1*, SN1*            | SPD2*, SND2*      | CMPCLK     |
-                     +-------------+----------+                   |            |
-                                   |                              |            |
-                              +----+----+                   +-----+-----+      |
-                              | refsel  |<------------------+-----------+------+
-                              | latch YL|---> BS            | clkgen    |<--- CLK, RST_N
-                              +---------+   P1 P1D P2 P2D   +-----------+
-                                            and complements
-  bias: IBIAS mirror, cascode gates, VCMI replica, decoupling of VCMI, VREFP and VREFN
+   VDD   VSS   IBIAS   VCM   VREFP   VREFN
+    |     |      |      |      |       |
+ +--v-----v------v------v------v-------v---------------------------------------+
+ | olenta_core (transistors)                                                    |
+ |   bias: IBIAS mirror, cascode gates, VCMI replica, reference decoupling      |
+ |                                                                              |
+ |          +---------------+  O1  +-----------+  O2  +--------------+  Y, YB  |
+ |  INP --->| int1          |----->| int2      |----->| comparator   |----+    |
+ |  INM --->| sc1 ota1 trim |      | sc2 ota2  |      | StrongARM    |    |    |
+ |          | CDS, C_DS, C_A|      | Cs2 Cd2   |      | and SR latch |    |    |
+ |          +--^-----^---^--+      +-----^-----+      +------^-------+    |    |
+ |             |     |   | reference selects, phases        | CMPCLK     |    |
+ |             |     |   +--------------+-------------+------+            |    |
+ |             |     |           +------+------+  +---+---------+         |    |
+ |             |     |   CLK --->| clkgen      |->| refsel      |<--------+    |
+ |             |     |  RST_N -->| P1 P1D P2   |  | bit latch,  |-------------------> BS
+ |             |     |           | P2D, CMPCLK |  | BS buffer   |              |
+ |             |     |           +-------------+  +-------------+              |
+ +-------------+-----+----------------------------------------------------------+
+     CAL_SHORT |     | TRIM[5:0]                                      BS |
+ +-------------+-----+---------------------------------------------------v------+
+ | olenta_cal (SystemVerilog): shorts the input, sums BS over 32768 cycles,      |
+ | binary search of TRIM, seventh window on the neighbouring code                |<--- CLK, RST_N, CAL_START
+ +-------------------------------------------------------------------------------+---> CAL_DONE
 ```
 
 The blocks, their ports and the clock phases are in doc/blocks.md.
@@ -41,18 +52,20 @@ The blocks, their ports and the clock phases are in doc/blocks.md.
 ## Results
 
 All figures come from one run of the test command, `make test`, in a clean clone of
-commit f18b5f3 on 2026-12-23 with an empty HOME (`.ci/run`, 1720 s; report in
-build/signoff/olenta/report.json). ota1, sc1 and trim are drawn, and every bench that
-holds them simulates their extracted netlists (Magic, capacitance only). bias, ota2, sc2,
-the comparator, clkgen and refsel are schematics with junction areas and estimated wire
-loads (doc/blocks.md, "Floorplan and route loads"). signoff prints "met on the schematic"
-for these mixed netlists. The column "Netlist" says which of the drawn blocks a bench
-holds. The schematic column keeps the figures of the CI run of bdfacb9, before any block
-was drawn; where the bench changed since, it says so. Corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
-Noise is an estimate from .noise, because ngspice has no periodic noise analysis.
+commit 6b89a7b on 2026-12-23 with an empty HOME (`.ci/run`, 2484 s; report in
+build/signoff/olenta/report.json), which ended in SIGNOFF PASS for every configuration.
+ota1, sc1 and trim are drawn, and every bench that holds them simulates their extracted
+netlists (Magic, capacitance only). bias, ota2, sc2, the comparator, clkgen and refsel are
+schematics with junction areas and estimated wire loads (doc/blocks.md, "Floorplan and
+route loads"). signoff prints "met on the schematic" for these mixed netlists. The column
+"Netlist" says which of the drawn blocks a bench holds, and "model" marks a figure of the
+Python error model, whose parameters come from block runs at the same corner. The
+schematic column keeps the figures of the CI run of bdfacb9, before any block was drawn;
+where the bench changed since, it says so. Corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Noise is an
+estimate from .noise, because ngspice has no periodic noise analysis.
 
-| Row | Limit | Worst figure, run of f18b5f3 | Range | Netlist | Schematic, run of bdfacb9 | Bench |
+| Row | Limit | Worst figure, run of 6b89a7b | Range | Netlist | Schematic, run of bdfacb9 | Bench |
 |---|---|---|---|---|---|---|
 | In-band input noise, 10 Hz to 1 kHz | at most 15 uV rms | 8.04 uV rms (ff_hot) | 6.74 to 8.04 | ota1, sc1, trim extracted | 11.06 (estimate counted the P2 kT/C twice) | noise |
 | First-integrator settling to 0.05 % | at most 350 ns | 187.6 ns (ss_cold) | ss_cold only | extracted | 157 | settling |
@@ -66,6 +79,14 @@ Noise is an estimate from .noise, because ngspice has no periodic noise analysis
 | Start-up from a supply ramp | at most 50 us | 23.95 us (ss_cold) | 22.95 to 23.95 | extracted | 24.95 | startup |
 | Slow sine amplitude error, whole modulator | at most 1 % FS | 0.047 % FS (tt) | tt only | extracted | 0.037 | sine |
 | DC error at 0 and 0.45 V of either sign, whole modulator | at most 1 % FS | 0.163 % FS (tt) | 0.015 to 0.163 | extracted | 0.112 (150-cycle window) | dc |
+| SNDR, -6 dBFS 100 Hz sine, 1 kHz band | at least 80 dB (stretch 86) | 92.4 dB (ff_hot) | 92.4 to 93.87 | model, extracted blocks | not run | model |
+| Residual offset after calibration, offsets over the trim range | at most 0.5 mV | 0.273 mV (ff_hot) | 0.231 to 0.273 | model, trim steps extracted | not run | model |
+| Model against transistors, DC density at 0 and 0.45 V of either sign | at most 1 % FS | 0.224 % FS (ff_hot) | 0.020 to 0.224 | model and extracted | not run | dc |
+| Calibration bench, cases that fail | 0 | 0 | 22 cases | RTL, Icarus | not run | cal_bench |
+| Output bits X or Z after reset | 0 | 0 | 2341 samples | RTL, Icarus | not run | reset_test |
+| Route violations, stock OpenROAD flow | 0 | 0 | sky130hd | gates | not run | flow |
+| Setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 385.21 ns (slow) | 385.21 to 395.56 | gates | not run | flow |
+| Hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.17 ns (fast) | 0.17 to 0.67 | gates | not run | flow |
 | Input switch R_on C, 0.45 to 1.35 V (project row) | at most 30 ns | 24.6 ns (ss_cold) | ss_cold only | one switch | 23.2 | ron |
 | t_d at the switch gates (project row) | at least 3 ns | 6.30 ns (ff_hot) | ff_hot only | extracted | 4.43 (at clkgen's outputs) | clkgen |
 | t_no at the switch gates (project row) | at least 5 ns | 7.03 ns (ff_hot) | ff_hot only | extracted | 6.13 (at clkgen's outputs) | clkgen |
@@ -98,10 +119,15 @@ the same run:
   have their centroids at the centre, with a ring of dummies, the bridge capacitors under
   the S1 ports, and bottom-plate wires shielded from XP and XM (doc/notes/layout-trim.md).
 
-Two planted faults are caught in the same run: a clkgen delay load hung on P2D instead of
-its slow node (row clk_t_no, in signoff/olenta.toml) and ota1 drawn with 5 um tail and
-load fingers, which LVS accepts but which move the O1 common mode (row ota1_gain, in
-signoff/ota1.toml).
+Four planted faults are caught in the same run, each a patch under tests/faults/ that
+signoff applies to a copy:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| clkgen_load_on_phase | a clkgen delay load hung on P2D instead of its slow node | clk_t_no |
+| bias_cascode_diode_short | the NMOS cascode diode of bias drawn at l = 1 instead of 4, which leaves ota1 with about 40 dB over +-0.16 V | sndr, through the model |
+| ota1_narrow_fingers | ota1 drawn with 5 um tail and load fingers, which LVS accepts but which move the O1 common mode | ota1_gain in signoff/ota1.toml |
+| cal_window_short | every step of olenta_cal one cycle short, so each window counts 32767 bits | cal_bench, through the Python twin |
 
 The crossings of the specification's ranges that the CI corners do not visit (ss at
 1.62 V and 85 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, sf and fs at 1.62 V and
@@ -113,37 +139,67 @@ figures and the failures that the earlier runs of that day found and that were m
 Settling is slowest at ff, 1.98 V, -40 C (277.8 ns), where the O1 common mode is still
 0.27 V high five cycles after reset.
 
-Not yet met, because the parts are not built: the model's agreement with the transistors
-on DC density, SNDR in the model, residual offset after calibration, and the calibration
-logic's bench, reset test and flow rows. They are listed with their reasons in
-signoff/pending, with the two planted faults that come with the model and the logic and
-the stuck-bitstream calibration case.
+Every row of the specification is met, and signoff/pending is empty. The stretch goal of
+86 dB SNDR in the model is met too.
 
-The on-resistance of the input switch across the input range at ss_cold is plotted in
-doc/plots/ron_ss_cold.png, made by doc/plots/ron_plot.py from the ron bench, and the
-layout pictures by doc/plots/layout_png.py from the built GDS (`make plots`).
+The datasheet's curves are in doc/plots/ and are remade by `make plots`, each naming its
+run: R_on of the input switch at ss_cold, the model's output spectrum at ff_hot, the DC
+transfer on transistors against the model at tt, the first integrator's noise density, and
+the three layouts.
+
+## Model
+
+olenta/model.py is the second-order loop with the circuit's coefficients, the leak of each
+integrator from its OTA's DC gain, OTA1's gain against output and its swing from a DC
+sweep, the slewing and settling of O1 in P2, the in-band noise as a seeded white sequence
+whose variance comes from the noise bench, the offset before trim and the trim word acting
+through the measured signed bit weights. The model bench (olenta/modelbench.py) runs
+ota1_loop, ota2_loop, noise, an OTA1 DC sweep and a seven-code trim run at its corner
+through the sign-off netlist, then the model on a -6 dBFS 100 Hz sine over 2^18 cycles,
+and olenta.calsearch, the twin of olenta_cal, on 410 to 440 offsets at 1/8 of a trim step
+over the trim range. Alone on one core at tt (`signoff sim signoff/olenta.toml model
+--corner tt` at commit 2d35a8b, whose model and search are those of this run) one lane of
+the model took 10.9 s for 264,144 cycles, or 41 s per million cycles, and the search took
+17.8 s for 230,080 cycles of 428 lanes at once, or 0.18 s per million lane-cycles. With
+its block runs one at a time the whole bench took 2 min 40 s alone on one core at ff_hot
+(commit 5285975), and 460 to 500 s a corner inside the CI run, with the other benches
+sharing the cores.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| doc/datasheet.md | pins, operating conditions, electrical table, bitstream and views |
+| doc/blocks.md | blocks, ports, clock phases, floorplan and route loads, noise estimate |
+| doc/calibration.md | olenta_cal: search, cycle timing, aborts, twin and benches |
+| doc/design_review.rst | findings of the design reviews and their fixes |
+| doc/crossings.md | the crossing runs outside CI |
+| doc/notes/ | one note a design failure, with its cause and fix |
+
+The notes: doc/notes/clock-delays.md, doc/notes/comparator-latch.md, doc/notes/dc-paths-leakage.md, doc/notes/input-switch-rc.md, doc/notes/int1-common-mode-start.md, doc/notes/int2-reset-and-cmfb.md, doc/notes/layout-trim.md, doc/notes/model-bench-parallel-runs.md, doc/notes/model-trim-first-steps.md, doc/notes/noise-operating-point.md, doc/notes/one-phase-cmc-source.md, doc/notes/ota1-cmfb-level.md, doc/notes/ota1-layout.md, doc/notes/ota1-p1-margin.md, doc/notes/ota2-loop-measure.md, doc/notes/ota2-mirrors.md, doc/notes/reset-recovery-offset.md, doc/notes/vcmi-level.md.
 
 ## Tools
 
-The project needs ngspice 45, Magic and Netgen (layout build, extraction and LVS), KLayout
-and its Python module (DRC and the layout pictures), Python 3 with numpy, pytest and
-matplotlib, and the sign-off command `signoff`, which is installed on the development
-machines. Sign-off is `signoff run signoff/olenta.toml` together with the drawn blocks'
-configurations (signoff/ota1.toml, signoff/sc1.toml, signoff/trim.toml), and only a last
-line of SIGNOFF PASS is signed off. Until the whole specification is built the run of
-signoff/olenta.toml ends in SIGNOFF OPEN, and every item that is not met yet is listed
-with its reason in signoff/pending.
+The project needs the SKY130 kit (sky130A under $PDK_ROOT, with sky130_fd_pr and
+sky130_fd_sc_hd), ngspice 45, Magic and Netgen (layout build, extraction and LVS), KLayout
+and its Python module (DRC and the layout pictures), Icarus Verilog 13, Yosys with
+read_slang and OpenROAD with the OpenROAD flow scripts under $FLOW_HOME (the calibration
+logic), Python 3 with numpy, pytest, matplotlib and cocotb, and the sign-off command
+`signoff`, which is installed on the development machines. Sign-off is
+`signoff run signoff/olenta.toml` together with the drawn blocks' configurations
+(signoff/ota1.toml, signoff/sc1.toml, signoff/trim.toml), and only a last line of
+SIGNOFF PASS is signed off. An item that is not met stays listed with its reason in
+signoff/pending, and the run then ends in SIGNOFF OPEN.
 
 ## Commands
 
-On a fresh machine two commands do all the set-up:
-
 | Command | What it does |
 |---|---|
-| `make demo` | installs the Python packages and runs the whole modulator converting a -6 dBFS sine at typical, printing its amplitude error, after building the drawn blocks, which it simulates extracted |
-| `make test` | installs the Python packages, runs the unit tests, builds the drawn blocks, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make setup` | installs the Python packages from requirements.txt |
+| `make demo` | the main job: builds the drawn blocks and runs the whole modulator converting a -6 dBFS sine at typical, printing its amplitude error (304 cycles at about 2.5 s a cycle alone, so about 13 minutes) |
+| `make test` | the tests: unit tests, layout build, `signoff run` on every configuration in signoff/ and signoff/pending (2484 s in the CI run above) |
 | `make layout` | builds build/layout/CELL.mag and CELL.gds from the Magic scripts in layout/ |
-| `make plots` | remakes the datasheet plots in doc/plots/ |
+| `make plots` | remakes the datasheet curves in doc/plots/ (about 9 minutes on 8 cores) |
 | `make crossings` | runs each block's shortest bench at the crossings, outside CI, and writes doc/crossings.md |
 
 ## Simulation time
@@ -153,7 +209,13 @@ fingers included) took 2.5 s per clock cycle in a 30-cycle power run at tt alone
 8-core development machine, against 1.5 s with every block a schematic (`signoff sim
 signoff/olenta.toml power --corner tt`, with and without `--schematic`, at commit
 e39605e, the two runs side by side on their own cores). Inside the sign-off run above
-the dc bench ran at 4.9 to 5.1 s per cycle, three runs at once with the other benches.
+the dc bench ran at 5.4 to 5.7 s per cycle, three runs at once with the other benches.
 
-The whole CI run took 1720 s, of which the spec check took 1612 s and the planted faults
-76 s. The longest single bench is sine at tt (304 cycles), which sets the critical path.
+The whole CI run took 2484 s, of which the spec check took 1902 s and the planted faults
+498 s, so it missed the 30-minute aim. The run of commit 5285975 on the same machine earlier
+that day, with the same benches except that the dc bench then also ran the six trim codes,
+took 1681 s (spec check 1320 s, faults 308 s) for 179 minutes of CPU time, against 259
+minutes for the same kind of work in the run of 6b89a7b, so the machine itself ran slower
+during that run. The longest single bench is sine at tt (304 cycles), which sets the
+critical path, and the dc and trim benches and the model bench's block runs take most of
+the CPU.

@@ -68,7 +68,7 @@ wrong trim word. The cycle-by-cycle timing is in doc/calibration.md.
 
 Every figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), or over the 30 fixed-seed
-mismatch samples at tt where the row says so, from the CI run of commit 2d35a8b
+mismatch samples at tt where the row says so, from the CI run of commit 6b89a7b
 (`make test` in a clean clone, SIGNOFF PASS). "Extracted" means that ota1, sc1 and trim
 are simulated from their extracted layouts and the other blocks from their schematics,
 "model" that the figure comes from the Python error model with parameters from block runs
