@@ -196,10 +196,10 @@ signoff/pending, and the run then ends in SIGNOFF OPEN.
 | Command | What it does |
 |---|---|
 | `make setup` | installs the Python packages from requirements.txt |
-| `make demo` | the main job: builds the drawn blocks and runs the whole modulator converting a -6 dBFS sine at typical, printing its amplitude error (304 cycles at about 2.5 s a cycle alone, so about 13 minutes) |
+| `make demo` | the main job: builds the drawn blocks and runs the whole modulator converting a -6 dBFS sine at typical, printing its amplitude error (an estimate of about 13 minutes from 304 cycles at the 2.5 s a cycle measured alone at e39605e, not timed as a whole) |
 | `make test` | the tests: unit tests, layout build, `signoff run` on every configuration in signoff/ and signoff/pending (2484 s in the CI run above) |
 | `make layout` | builds build/layout/CELL.mag and CELL.gds from the Magic scripts in layout/ |
-| `make plots` | remakes the datasheet curves in doc/plots/ (about 9 minutes on 8 cores) |
+| `make plots` | remakes the datasheet curves in doc/plots/ (9 min 6 s on 8 cores at commit 2020df6) |
 | `make crossings` | runs each block's shortest bench at the crossings, outside CI, and writes doc/crossings.md |
 
 ## Simulation time
