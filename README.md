@@ -139,7 +139,7 @@ figures and the failures that the earlier runs of that day found and that were m
 Settling is slowest at ff, 1.98 V, -40 C (277.8 ns), where the O1 common mode is still
 0.27 V high five cycles after reset.
 
-Every row of the specification is met, and signoff/pending is empty. The stretch goal of
+Every row of the specification is met. signoff/pending holds only the CI wall time, which missed the 30-minute aim in the run above. The stretch goal of
 86 dB SNDR in the model is met too.
 
 The datasheet's curves are in doc/plots/ and are remade by `make plots`, each naming its
