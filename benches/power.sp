@@ -21,7 +21,7 @@ tran 2n 30u
 * Power delivered by every bench source
 let supply = -v(vdd)*i(vdd) - (v(vdd)-v(ibias))*10u
 let refs = -v(vrpx)*i(vrp) - v(vrnx)*i(vrn) - v(vcmx)*i(vcm)
-let inputs = -v(inpx)*i(vip) - v(inmx)*i(vim) - v(clkx)*i(vclk)
+let inputs = -v(inpy)*i(vip) - v(inmy)*i(vim) - v(clkx)*i(vclk)
 let total = supply + refs + inputs
 * A failed measure keeps its sentinel, and then no figure is printed.
 let power_w = -1e30

@@ -22,8 +22,13 @@ crn vrefn 0 10n
 ccm vcm 0 10n
 
 * INPUT
-vip inpx 0 sin({0.9+ud/2} {amp/2} {fin} {rstcycles*tclk})
-vim inmx 0 sin({0.9-ud/2} {-amp/2} {fin} {rstcycles*tclk})
+* ustep1 and ustep2 are differential steps added to ud at tstep1 and tstep2. The default
+* times lie after every run, so the input stays at ud.
+.param ustep1=0 tstep1=1 ustep2=0 tstep2=2
+vip inpy 0 sin({0.9+ud/2} {amp/2} {fin} {rstcycles*tclk})
+vim inmy 0 sin({0.9-ud/2} {-amp/2} {fin} {rstcycles*tclk})
+vsp inpx inpy pwl(0 0 {tstep1} 0 {tstep1+trise} {ustep1/2} {tstep2} {ustep1/2} {tstep2+trise} {ustep2/2})
+vsm inmx inmy pwl(0 0 {tstep1} 0 {tstep1+trise} {-ustep1/2} {tstep2} {-ustep1/2} {tstep2+trise} {-ustep2/2})
 rip inpx inp 500
 rim inmx inm 500
 
@@ -32,7 +37,10 @@ vclk clkx 0 pulse(0 {vdd} 0 {trise} {trise} {tclk/2-trise} {tclk})
 rclk clkx clk 100
 vrstn rstnx 0 pwl(0 0 {rstcycles*tclk-20n} 0 {rstcycles*tclk-20n+trise} {vdd})
 rrstn rstnx rst_n 100
-vcal calx 0 {vcal*vdd}
+* CAL_SHORT starts at vcal and is high from tcalon to tcaloff; the default times lie after
+* every run.
+.param tcalon=1 tcaloff=2
+vcal calx 0 pwl(0 {vcal*vdd} {tcalon} {vcal*vdd} {tcalon+trise} {vdd} {tcaloff} {vdd} {tcaloff+trise} {vcal*vdd})
 rcal calx cal 100
 vt0 t0x 0 {b0*vdd}
 vt1 t1x 0 {b1*vdd}
