@@ -20,16 +20,25 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-# Drawn blocks, from their Magic scripts; each script runs in build/layout and writes CELL.mag and CELL.gds there
+# Drawn blocks, from their Magic scripts; each script runs in build/layout and writes CELL.mag and CELL.gds there.
+# The kit's device generators give subcells the same names in every script, so a script run
+# again over the others' files breaks their cells: any change rebuilds the folder from empty.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+SCRIPTS := $(wildcard layout/*.tcl)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(SCRIPTS))
 
-layout: $(LAYOUTS)
+layout: build/layout/.built
 
-build/layout/%.mag: layout/%.tcl
-	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
-	@test -f $@ && test -f build/layout/$*.gds || { echo "layout/$*.tcl wrote no $*.mag or $*.gds"; exit 1; }
+build/layout/.built: $(SCRIPTS)
+	rm -rf build/layout
+	mkdir -p build/layout
+	@for script in $(SCRIPTS); do \
+	  cell=$$(basename $$script .tcl); \
+	  echo "magic $$script"; \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$$script </dev/null >$$cell.log 2>&1) || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	  test -f build/layout/$$cell.mag && test -f build/layout/$$cell.gds || { echo "$$script wrote no $$cell.mag or $$cell.gds"; exit 1; }; \
+	done
+	touch $@
 
 # The whole modulator converting a slow sine at typical
 demo: setup layout

@@ -2,7 +2,7 @@
 
 * SAMPLE ENABLES
 * CAL_SHORT steers P1D to the VCM gates, so the input path keeps a single switch.
-XIC1 CSB CAL_SHORT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static
+XIC1 CSB CAL_SHORT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, drawn as two mirrored halves like every gate here
 XIC2 CSB CAL_SHORT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNI1 ENI P1DB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR drives two 30 um gates and the inverter
 XNI2 ENI CAL_SHORT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -235,7 +235,7 @@ set n_side {
     RPN n 5 B1P SN1P VREFN
 }
 set n_shared {
-    IC1 n 0.5 CSB CAL_SHORT VSS
+    IC1 n 1 CSB CAL_SHORT VSS
     NI1 n 1 ENI P1DB VSS
     NI2 n 1 ENI CAL_SHORT VSS
     II1 n 2 ENIB ENI VSS
@@ -291,36 +291,34 @@ proc fingers {devices} {
 
 # Lays out a row from the centre outwards and returns the placed fingers as
 # {name type w drain gate source x mirrored}.
+# Each shared gate is split into two halves mirrored about the centre, on either side of
+# a gap under the four summing-node risers. Placed off centre and whole, the enable
+# drivers' straps crossed the P-side summing tracks more than the M-side ones, so the
+# input and the calibration short read offsets about 1 mV apart.
+set logic_gap 4000
+
 proc row_layout {side shared centre} {
-    global m_name m_net
+    global m_name m_net logic_gap
     set pitch 404
     set type_gap 400
-    set inner [fingers $shared]
     set outer [lreverse [fingers $side]]
 
-    set width 0
-    set last ""
-    foreach f $inner {
-        if {$last ne "" && [lindex $f 1] ne $last} {
-            incr width $type_gap
-        }
-        set last [lindex $f 1]
-        incr width $pitch
-    }
     set placed {}
-    set x [expr {$centre - $width / 2 + $pitch / 2}]
+    set x [expr {$centre - $logic_gap / 2 - $pitch / 2}]
     set last ""
-    foreach f $inner {
-        if {$last ne "" && [lindex $f 1] ne $last} {
-            incr x $type_gap
+    foreach {name type w drain gate source} $shared {
+        if {$last ne "" && $type ne $last} {
+            incr x -$type_gap
         }
-        set last [lindex $f 1]
-        lappend placed [concat $f $x 0]
-        incr x $pitch
+        set last $type
+        set half [expr {$w / 2.0}]
+        lappend placed [list X${name}_0 $type $half $drain $gate $source $x 0]
+        lappend placed [list X${name}_1 $type $half $drain $gate $source [expr {2 * $centre - $x}] 1]
+        incr x -$pitch
     }
+    set width [expr {2 * ($centre - $x) - $pitch}]
 
     set offset [expr {$width / 2 + $pitch / 2}]
-    set last [lindex $inner 0 1]
     foreach f $outer {
         if {[lindex $f 1] ne $last} {
             incr offset $type_gap
