@@ -22,8 +22,10 @@ was taken and the test or run that covers it now. A run named here is part of
      - serious
      - A seventh window counts the neighbouring code and keeps the code with the
        smaller sum. Windows of 32768 cycles.
-     - pending: the calibration logic and the model's residual row (signoff/pending,
-       ``olenta:spec:residual_offset``).
+     - ``model`` bench, row ``residual_offset`` at every corner over offsets at 1/8
+       of a trim step across the trim range (the search runs on the calibration-mode
+       offset, see 19), and the cocotb cases of ``cal_bench`` at k LSB plus and minus
+       a small offset.
    * - 2
      - With a 0.43 mV LSB the smaller end of the trim range is 13.3 mV, and 12.0 mV
        with a 10 % ratio spread, so the 12 mV row has no margin.
@@ -120,8 +122,8 @@ A second reading of the plan and the requirements gave two more cases.
        rises on a dead bitstream.
      - serious
      - The search also aborts when BS keeps one value for 64 cycles in any window.
-     - pending: the calibration logic, with a cocotb case that stops BS midway through
-       the seventh window (signoff/pending, ``cal_stuck_bitstream``).
+     - ``cal_bench``, case ``cal_stuck_bitstream`` (BS stops halfway through the
+       seventh window), and the twin's comparison edge by edge.
 
 Review of the first landing
 ---------------------------
@@ -191,3 +193,65 @@ than what they claimed.
      - The trim bench runs codes 15, 16, 31, 32, 33, 47 and 48 and prints every step.
      - rows ``trim_step_min`` (at least 0.1 mV) and ``trim_step_max`` (at most 0.8 mV)
        over the 30 mismatch samples.
+
+Review of the specification as built
+------------------------------------
+
+Every row was met with ota1, sc1 and trim drawn, and the design was then read again with
+single-bench runs at ss_cold, the offset deck in both modes at three corners, and the
+README followed from a clean clone. Two paths had never been simulated: the calibration
+short and the reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - No bench raised CAL_SHORT. On the drawn core the normal mode read 1.235 mV and
+       the calibration mode 0.166 mV at tt, so the search trimmed about 1 mV too
+       little and the calibrated offset was about 1 mV.
+     - serious
+     - The shared gates that make ENI, ENIB, ENC and ENCB are drawn as mirrored halves
+       either side of a gap under the summing-node risers
+       (doc/notes/calibration-short-offset.md). The model's search runs on the
+       calibration-mode offset and its residual is judged in normal mode.
+     - ``offset`` bench in both modes, rows ``mode_gap`` and ``isolation`` at every
+       corner and over the 30 samples; ``model`` row ``residual_offset``; ``clkgen``
+       rows at ENC and ENCB; ``mode_change`` on the whole core at tt.
+   * - 20
+     - Reset did not hold O1 at VCM. At ss_cold its common mode was 208 mV high after
+       three cycles of reset, and the offset and trim windows read during the recovery.
+     - serious
+     - A reset that holds OTA1's CMFB line and O1 at their working levels
+       (doc/notes/int1-common-mode-start.md); offset and trim windows after the
+       recovery.
+     - ``reset`` bench, rows ``reset_o1_cm`` and ``reset_x1`` at every corner and at
+       the crossings (doc/crossings.md).
+   * - 21
+     - The model bench ran its block decks with a start-up file of its own, without the
+       kit's ngbehavior=hsa, and only counted failed bias checks. At ss_cold its copy of
+       ota2_loop sat 48 mV off VCM.
+     - serious
+     - The model and dc benches run their decks under sign-off's own start-up file and
+       print no model figure when a bias check fails. One deck serves the trim bench
+       and the model.
+     - ``model`` and ``dc`` benches at every corner.
+   * - 22
+     - CI took 2444 s against its 30-minute aim, because every transient capped its
+       step at 2 ns.
+     - serious
+     - A maximum step chosen for each bench and checked against a finer one, and the
+       trim and offset samples stepped through their codes and modes in one transient
+       (doc/notes/bench-steps-core.md, doc/notes/bench-steps-offset-trim-dc-model.md).
+     - CI wall time printed by ``.ci/run`` and named in the README.
+   * - 23
+     - The datasheet leaves out what an integrator needs: input and reference currents,
+       the IBIAS pin voltage, the worst-corner supply current, BS timing and overload.
+     - minor
+     - Open: these figures come with the drawn blocks and are not yet measured.
+     - not yet covered
