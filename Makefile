@@ -50,10 +50,12 @@ SIM := build/signoff/olenta.sim
 
 plots: layout
 	for cell in $(patsubst build/layout/%.mag,%,$(LAYOUTS)); do \
-	  $(PYTHON) doc/plots/layout_png.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; \
+	  $(PYTHON) doc/plots/layout_png.py build/layout/$$cell.gds doc/plots/layout_$$cell.png \
+	    "$$cell, make layout at commit $(RUN)" || exit 1; \
 	done
 	signoff sim signoff/olenta.toml ron --corner ss_cold
-	$(PYTHON) doc/plots/ron_plot.py $(SIM).ron/spec/ron/ss_cold/ron.txt doc/plots/ron_ss_cold.png
+	$(PYTHON) doc/plots/ron_plot.py $(SIM).ron/spec/ron/ss_cold/ron.txt doc/plots/ron_ss_cold.png \
+	  "signoff sim ron at ss_cold, commit $(RUN)"
 	signoff sim signoff/olenta.toml noise --corner tt
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/noise_plot.py $(SIM).noise/spec/noise/tt/noise_density.txt doc/plots/noise_tt.png \
 	  "signoff sim noise at tt, commit $(RUN), ota1, sc1 and trim extracted"

@@ -19,7 +19,7 @@ def read_table(path):
     return np.array(rows)
 
 
-def main(source, target):
+def main(source, target, run):
     data = read_table(source)
     level, ron_kohm, tau_ns = data[:, 0], data[:, 1], data[:, 2]
     capacitance = np.median(tau_ns / ron_kohm) * 1e-12
@@ -29,7 +29,7 @@ def main(source, target):
                  label=f'R_on C = 30 ns on {capacitance * 1e12:.2f} pF')
     axis.set_xlabel('input level (V)')
     axis.set_ylabel('R_on (Ohm)')
-    axis.set_title('Input switch, 30/0.15 lvt with 60/0.15 PMOS, ss, 1.62 V, -40 C', fontsize=8)
+    axis.set_title(f'Input switch, 30/0.15 lvt with 60/0.15 PMOS, ss, 1.62 V, -40 C\n{run}', fontsize=8)
     axis.grid(True, which='both', alpha=0.3)
     axis.set_ylim(20, 5e4)
     axis.legend(fontsize=7, loc='upper left')
@@ -38,4 +38,7 @@ def main(source, target):
 
 
 if __name__ == '__main__':
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        print("usage: ron_plot.py RON_TABLE PNG RUN", file=sys.stderr)
+        sys.exit(2)
+    main(sys.argv[1], sys.argv[2], sys.argv[3])
