@@ -63,7 +63,8 @@ CSTM stp o2m 0.2p
 .control
 set num_threads=1
 save v(o2p) v(o2m)
-tran 1n 29.25u
+* The step is capped at 10 ns (doc/notes/bench-steps-core.md).
+tran 1n 29.25u 0 10n
 let cmout = (v(o2p) + v(o2m))/2
 linearize cmout
 

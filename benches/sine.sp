@@ -16,7 +16,8 @@ whole modulator converting a -6 dBFS sine at fs/256
 
 .control
 set num_threads=1
-tran 2n 304u
+* The step is capped at 10 ns (doc/notes/bench-steps-core.md).
+tran 2n 304u 0 10n
 wrdata bs.txt v(bs)
 .endc
 .end
