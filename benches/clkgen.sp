@@ -1,4 +1,4 @@
-clock timing at the sampling switch gates of both integrators: t_d and t_no in the whole modulator
+clock timing at the sampling switch gates of both integrators, in normal mode and under the calibration short
 .include circuits/bias.sp
 .include circuits/ota1.sp
 .include circuits/sc1.sp
@@ -18,6 +18,11 @@ clock timing at the sampling switch gates of both integrators: t_d and t_no in t
 * converts a zero input, so the bit toggles and both reference selects of each side move.
 .include benches/core_rig.sp
 .param rstcycles=1
+
+* CALIBRATION SHORT
+* CAL_SHORT rises in P2 of the fourth cycle, while P1D is low, so cycles 2 and 3 are timed
+* in normal mode and cycles 5 and 6 with ENC and ENCB driving the Cs1 bottom plates.
+.param tcalon=4.6u
 
 * THRESHOLD PROBES
 * A switch conducts once its gate passes the level of the node it switches by its own
@@ -39,13 +44,13 @@ xp90 gp90 gp90 sp90 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 ip135 gp135 0 {100n/0.15}
 xp135 gp135 gp135 sp135 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-.tran 0.1n 4.2u 0 0.2n
+.tran 0.1n 7.2u 0 0.2n
 
 .control
 save v(xcore.p1) v(xcore.p1b) v(xcore.p1d) v(xcore.p1db) v(xcore.p2) v(xcore.p2b) v(xcore.p2d) v(xcore.p2db)
 save v(xcore.sp1p) v(xcore.sn1p) v(xcore.sp1m) v(xcore.sn1m)
 save v(xcore.spd2p) v(xcore.snd2p) v(xcore.spd2m) v(xcore.snd2m)
-save v(xcore.xi1.xsc.eni) v(xcore.xi1.xsc.enib)
+save v(xcore.xi1.xsc.eni) v(xcore.xi1.xsc.enib) v(xcore.xi1.xsc.enc) v(xcore.xi1.xsc.encb)
 save v(gl45) v(gl90) v(gn45) v(gp90) v(gp135)
 run
 let half = vdd/2
@@ -71,13 +76,18 @@ echo "switch levels: lvt at 0.45 V $&on_lvt45, lvt at 0.9 V $&on_lvt90, nfet at 
 * turns off where its margin falls through zero and on where it rises through zero. A
 * margin named first is the smaller of two bottom plates' margins, so it falls through
 * zero where the first of them opens, which is where t_d is taken.
-* Cs1: top plate S1 to VREFN in P1 and S1 to Ci1 in P2, bottom plate on the input TG in
-* P1 and on a reference switch of either side in P2.
+* Cs1: top plate S1 to VREFN in P1 and S1 to Ci1 in P2, bottom plate on the input TG or
+* the VCM TG of the calibration short in P1 and on a reference switch of either side in P2.
+* Only one of the two P1 groups is ever driven, so the larger margin is the one that moves.
 let s1_top1 = v(xcore.p1) - on_lvt45
 let s1_top2 = v(xcore.p2) - on_lvt45
 let eni_n = v(xcore.xi1.xsc.eni) - on_lvt90
 let eni_p = on_p90 - v(xcore.xi1.xsc.enib)
-let s1_bot1 = (eni_n gt eni_p)*eni_n + (eni_n le eni_p)*eni_p
+let eni = (eni_n gt eni_p)*eni_n + (eni_n le eni_p)*eni_p
+let enc_n = v(xcore.xi1.xsc.enc) - on_lvt90
+let enc_p = on_p90 - v(xcore.xi1.xsc.encb)
+let enc = (enc_n gt enc_p)*enc_n + (enc_n le enc_p)*enc_p
+let s1_bot1 = (eni gt enc)*eni + (eni le enc)*enc
 let refp_n = v(xcore.sn1p) - on_n45
 let refp_p = on_p135 - v(xcore.sp1p)
 let refm_n = v(xcore.sn1m) - on_n45
@@ -112,17 +122,18 @@ let b2_p = on_p90 - v(xcore.p2db)
 let s2_bot2 = (b2_n gt b2_p)*b2_n + (b2_n le b2_p)*b2_p
 
 * EDGES
-* Two cycles of conversion, so both values of the bit are seen. In each transition the
-* top plate opens, then every bottom plate (t_d to the first of them), then the next
-* phase's first switch closes (t_no from the last bottom plate).
+* Two cycles of conversion in each mode, so both values of the bit are seen. In each
+* transition the top plate opens, then every bottom plate (t_d to the first of them), then
+* the next phase's first switch closes (t_no from the last bottom plate). Entries 0 to 3
+* of the worst vectors are normal mode, 4 to 7 the calibration short.
 let t_d = 1e30
 let t_no = 1e30
 let lost = 0
-let worst_d = vector(4)
-let worst_no = vector(4)
+let worst_d = vector(8)
+let worst_no = vector(8)
 let worst_d = worst_d + 1e30
 let worst_no = worst_no + 1e30
-foreach cycle 2 3
+foreach cycle 2 3 5 6
   foreach edge 1 2
     let start = $cycle*1u + ($edge - 1)*0.5u + 0.4u
     let stop = start + 0.2u
@@ -170,7 +181,7 @@ foreach cycle 2 3
       let d2 = (bot2_first - top2_off)*1e9
       let no2 = (next2 - bot2_off)*1e9
       echo "cycle $cycle edge $edge: int1 t_d $&d1 ns t_no $&no1 ns, int2 t_d $&d2 ns t_no $&no2 ns"
-      let k = ($edge - 1)*2
+      let k = ($edge - 1)*2 + 4*($cycle gt 4)
       if d1 < worst_d[k]
         let worst_d[k] = d1
       end
@@ -195,8 +206,8 @@ let main_low = (v(xcore.p1) lt v(xcore.p2))*v(xcore.p1) + (v(xcore.p1) ge v(xcor
 let delayed_low = (v(xcore.p1d) lt v(xcore.p2d))*v(xcore.p1d) + (v(xcore.p1d) ge v(xcore.p2d))*v(xcore.p2d)
 let main_both = 10
 let delayed_both = 10
-meas tran main_both max main_low from=0.3u to=4.2u
-meas tran delayed_both max delayed_low from=0.3u to=4.2u
+meas tran main_both max main_low from=0.3u to=7.2u
+meas tran delayed_both max delayed_low from=0.3u to=7.2u
 let apart = (main_both lt half) and (delayed_both lt half)
 
 if levels and apart and (lost = 0)
@@ -218,6 +229,22 @@ if levels and apart and (lost = 0)
   echo "t_no_int1_p2_ns = $&t_no_int1_p2"
   let t_no_int2_p2 = worst_no[3]
   echo "t_no_int2_p2_ns = $&t_no_int2_p2"
+  let t_d_int1_p1_cal = worst_d[4]
+  echo "t_d_int1_p1_cal_ns = $&t_d_int1_p1_cal"
+  let t_d_int2_p1_cal = worst_d[5]
+  echo "t_d_int2_p1_cal_ns = $&t_d_int2_p1_cal"
+  let t_d_int1_p2_cal = worst_d[6]
+  echo "t_d_int1_p2_cal_ns = $&t_d_int1_p2_cal"
+  let t_d_int2_p2_cal = worst_d[7]
+  echo "t_d_int2_p2_cal_ns = $&t_d_int2_p2_cal"
+  let t_no_int1_p1_cal = worst_no[4]
+  echo "t_no_int1_p1_cal_ns = $&t_no_int1_p1_cal"
+  let t_no_int2_p1_cal = worst_no[5]
+  echo "t_no_int2_p1_cal_ns = $&t_no_int2_p1_cal"
+  let t_no_int1_p2_cal = worst_no[6]
+  echo "t_no_int1_p2_cal_ns = $&t_no_int1_p2_cal"
+  let t_no_int2_p2_cal = worst_no[7]
+  echo "t_no_int2_p2_cal_ns = $&t_no_int2_p2_cal"
   echo "t_d_ns = $&t_d"
   echo "t_no_ns = $&t_no"
 else
