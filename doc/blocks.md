@@ -62,7 +62,9 @@ the above) are only included by benches.
 
 t_d and t_no are measured where the switches are driven, not at clkgen's outputs. The
 Cs1 input gates are driven by ENI and ENIB, which sc1 makes from P1D through a NOR and an
-inverter, and the Cs1 reference switches by the refsel selects. A switch is taken to
+inverter, the Cs1 VCM gates of the calibration short by ENC and ENCB, made the same way,
+and the Cs1 reference switches by the refsel selects. The clkgen bench times both modes in
+one transient (CAL_SHORT rises in P2 of cycle 4), and each row takes the smaller of the two. A switch is taken to
 conduct once its gate passes the level of the node it switches by its own threshold. The
 clkgen bench finds each threshold at the corner from a diode-connected copy of the switch
 type at 100 nA per square, with its source at the switched level (0.45 V for S1, VREFN
