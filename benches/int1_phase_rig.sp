@@ -60,7 +60,7 @@ vt5 t5 0 {vdd}
 * can be checked.
 xb ibias vcmi vbn1 vbnc1 vbpc1 vbp1 ib2 vrefp vrefn vdd 0 bias
 vdo vdd vddo 0
-xo g1p g1m o1p o1m vcm vbn1 vbnc1 vbpc1 vbp1 cmc p1 p1b p2 p2b vddo 0 ota1
+xo g1p g1m o1p o1m vcm vbn1 vbnc1 vbpc1 vbp1 cmc p1 p1b p2 p2b rst rstn vddo 0 ota1
 xs inp inm vcm vrefp vrefn vcmi s1p s1m g1r g1rm o1p o1m p1 p1b p1d p1db p2 p2b p2d p2db
 + sp1p sn1p sp1m sn1m cal rst rstn vdd 0 sc1
 xt t0 t0 t0 t0 t0 t5 s1p s1m vrefp vrefn p1 p1b p2 p2b vdd 0 trim

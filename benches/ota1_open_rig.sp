@@ -28,6 +28,8 @@ vp1 p1 0 {vp1}
 vp1b p1b 0 {vdd-vp1}
 vp2 p2 0 {vp2}
 vp2b p2b 0 {vdd-vp2}
+vrst rst 0 0
+vrstn rstn 0 {vdd}
 
 * INPUTS
 * Both inputs sit at the VCMI that the bias makes; the AC source is differential.
@@ -36,7 +38,7 @@ vinm g1m vcmi dc 0 ac -0.5
 
 * OTA AND LOAD
 * About the integrator's load on each output: Ci1 and the next stage's sampling network.
-xo g1p g1m o1p o1m vcm vbn1 vbnc1 vbpc1 vbp1 cmc p1 p1b p2 p2b vdda 0 ota1
+xo g1p g1m o1p o1m vcm vbn1 vbnc1 vbpc1 vbp1 cmc p1 p1b p2 p2b rst rstn vdda 0 ota1
 cl1 o1p 0 1p
 cl2 o1m 0 1p
 

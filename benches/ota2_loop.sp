@@ -53,7 +53,7 @@ VO1M o1ms 0 0.9
 RO1M o1ms o1m 2k
 
 * INT2 WITH THE LOOP OPENED AT THE OTA INPUTS
-XOTA g2po g2mo o2p o2m vcm ib2 p1 p1b p2 p2b vdd 0 ota2
+XOTA g2po g2mo o2p o2m vcm ib2 p1 p1b p2 p2b rst vdd 0 ota2
 XSC o1p o1m g2p g2m o2p o2m vcm vrefp vrefn p1 p1b p1d p1db p2 p2b p2d p2db
 + spd2p snd2p spd2m snd2m rst rst_n vdd 0 sc2
 VINJP g2po g2p dc 0 ac 0.5

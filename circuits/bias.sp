@@ -11,7 +11,7 @@ XMP1 VBPC1 VBPC1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58
 XMP2 VBNC1 VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA
 XMP3 VCMI VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA
 XMP4 IB2 VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA to ota2
-XMP5 VBN1 VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
+XMP5 VBN1 VBP1 VDD VDD sky130_fd_pr__pfet_01v8 w=8.3 l=0.5 ad=2.41 as=2.41 pd=17.18 ps=17.18 $ 10.4 uA, see the note on the OTA1 CMFB level
 
 * OTA1 TAIL GATE
 * A second diode keeps the bench's pin noise and capacitance off the tail gate.

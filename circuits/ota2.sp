@@ -1,4 +1,4 @@
-.subckt ota2 G2P G2M O2P O2M VCM IB2 P1 P1B P2 P2B VDD VSS
+.subckt ota2 G2P G2M O2P O2M VCM IB2 P1 P1B P2 P2B RST VDD VSS
 
 * BIAS FROM IB2
 * XB1C and XB2C hold their mirrors at the drain level of the sinks, so the CMFB level at IB2
@@ -55,6 +55,11 @@ XS5 RBP P1 IB2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218
 XS6 RBM P1 IB2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS7 RBP P2 CMC VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS8 RBM P2 CMC VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* RESET
+* CMC starts at the refresh level, so the sense capacitors hold their working charge when reset
+* ends (sc2 holds O2 at VCM meanwhile). Minimum width for the charge it leaves on CMC.
+XRC CMC RST IB2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRING
 CWT TAIL VSS 5f

@@ -51,10 +51,14 @@ XCIM1 G2M O2M sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * RESET
 * G2 goes to VCM and the outputs are shorted, so Ci2 ends the reset empty and G2 starts at its level.
+* The outputs are also held at VCM, so the CMFB sense capacitors of ota2 start with their working
+* charge. lvt PMOS, because an NMOS at 0.9 V hardly conducts at 1.62 V and -40 C.
 XRGP G2P RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds G2 against the charge of each P1
 XRGM G2M RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRON O2P RST O2M VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XROP O2P RST_N O2M VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRVP O2P RST_N VCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 6 kOhm at ss_cold
+XRVM O2M RST_N VCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * WIRING
 CWBSP BSP VSS 8f $ Cs2 bottom plate and its route

@@ -7,9 +7,11 @@
 #   Pa  input pair, first row, units of 9/0.5             D A B B A D    A = XM1 (G1P), B = XM2 (G1M)
 #   Pb  input pair, second row                            D B A A B D    (two-dimensional common centroid)
 #   C   NMOS cascodes XM3 / XM4, units of 9/0.3           D A B B A D
-#   SN  NMOS CMFB switches, P side left, M side mirrored right
+#   SN  NMOS CMFB switches, P side left, M side mirrored right, the CMC reset switch XRC at
+#       the centre and the halves of the charge dummy XS9 at both ends
 #   --- n-well ---
 #   SP  PMOS CMFB switches, mirrored the same way
+#   RP  lvt PMOS reset switches XROP (left) and XROM (right), four fingers of 2/0.35 each
 #   PC  PMOS cascodes XM5 / XM6, units of 9/0.5           D A B B A D
 #   PL  PMOS loads XM7 / XM8, units of 10/0.5             D A B B A D
 #   CMFB capacitors: XCCP inner, XCRP outer on the left; XCCM, XCRM their mirror images right
@@ -112,6 +114,8 @@ mkdev SN nfet_01v8_lvt 1   0.15 1 up
 mkdev SP pfet_01v8     2   0.15 1 down
 mkdev PC pfet_01v8     9   0.5  1 down
 mkdev PL pfet_01v8     10  0.5  1 up
+mkdev SD nfet_01v8_lvt 0.5 0.15 1 up
+mkdev RP pfet_01v8_lvt 2   0.35 4 up
 writeall force
 
 proc readgeom {key} {
@@ -160,11 +164,12 @@ proc readgeom {key} {
     set DEV($key,bot) [expr {min($dlo,$plo)}]
     set DEV($key,top) [expr {max($dhi,$phi)}]
 }
-foreach k {T PA PB C SN SP PC PL} { readgeom $k }
+foreach k {T PA PB C SN SP PC PL SD RP} { readgeom $k }
 
 # ---------------------------------------------------------------------------------------------
-# Rows. A row is a list of units {name gate-net {strip nets left to right}}; name "-" is a
-# dummy whose terminals all go to the rail. Units are placed at a fixed pitch about x = 0.
+# Rows. A row is a list of units {name gate-net {strip nets left to right} ?device?}; name "-"
+# is a dummy whose terminals all go to the rail. Units are placed at a fixed pitch about x = 0.
+# A unit may name a device of its own (same gate side as the row's), else it takes the row's.
 
 array set TRACK {}      ;# TRACK(zone,net) = y ; TRACKX(zone,net) = x points on it
 array set TRACKX {}
@@ -199,20 +204,21 @@ proc row {key units pitch y0 zbelow zabove ybar_lo ybar_hi xbar stubdx} {
     else { set zg $zbelow; set zs $zabove; set ysr $ybar_hi; set ygr $ybar_lo }
     set k 0
     foreach u $units {
-        lassign $u name gnet snets
+        lassign $u name gnet snets uk
+        if {$uk eq ""} { set uk $key }
         set x0 [expr {($k - ($n-1)/2.0) * $pitch}]
         set inst [expr {$name eq "-" ? "dummy_${key}_$k" : "${name}_${key}_$k"}]
-        getcell $DEV($key,cell) child 0 0 parent [um $x0] [um $y0]
+        getcell $DEV($uk,cell) child 0 0 parent [um $x0] [um $y0]
         identify $inst
         # gate pads strapped on metal1
-        set pyl [expr {$y0 + $DEV($key,plo)}]; set pyh [expr {$y0 + $DEV($key,phi)}]
-        set sl [expr {$name eq "-" ? $DEV($key,pxl) : min($DEV($key,pxl), $stubdx-0.13)}]
-        set sh [expr {$name eq "-" ? $DEV($key,pxh) : max($DEV($key,pxh), $stubdx+0.13)}]
+        set pyl [expr {$y0 + $DEV($uk,plo)}]; set pyh [expr {$y0 + $DEV($uk,phi)}]
+        set sl [expr {$name eq "-" ? $DEV($uk,pxl) : min($DEV($uk,pxl), $stubdx-0.13)}]
+        set sh [expr {$name eq "-" ? $DEV($uk,pxh) : max($DEV($uk,pxh), $stubdx+0.13)}]
         R metal1 [expr {$x0+$sl}] $pyl [expr {$x0+$sh}] $pyh
         if {$name eq "-"} {
             # dummy gate: along its pads' line to the rail bar at the row's end
             set xr [expr {$x0 < 0 ? -$xbar : $xbar}]
-            R metal1 [expr {$x0+$DEV($key,pxl)}] $pyl $xr $pyh
+            R metal1 [expr {$x0+$DEV($uk,pxl)}] $pyl $xr $pyh
         } else {
             set xs [expr {$x0 + $stubdx}]
             set yt $TRACK($zg,$gnet)
@@ -223,10 +229,10 @@ proc row {key units pitch y0 zbelow zabove ybar_lo ybar_hi xbar stubdx} {
         }
         # sources and drains
         set j 0
-        foreach sx $DEV($key,strips) {
+        foreach sx $DEV($uk,strips) {
             set net [lindex $snets $j]
             set xs [expr {$x0 + $sx}]
-            if {$gate eq "up"} { set ya [expr {$y0 + $DEV($key,dlo)}] } else { set ya [expr {$y0 + $DEV($key,dhi)}] }
+            if {$gate eq "up"} { set ya [expr {$y0 + $DEV($uk,dlo)}] } else { set ya [expr {$y0 + $DEV($uk,dhi)}] }
             if {$name eq "-" || $net eq "RAIL"} {
                 R metal1 [expr {$xs-0.115}] $ya [expr {$xs+0.115}] $ysr
             } else {
@@ -256,9 +262,11 @@ set rowPb [list $dm2 {XM2 G1M {TAIL D1P}} {XM1 G1P {TAIL D1M}} \
                      {XM1 G1P {D1M TAIL}} {XM2 G1M {D1P TAIL}} $dm2]
 set rowC  [list $dm2 {XM3 VBNC1 {D1M O1P}} {XM4 VBNC1 {O1M D1P}} \
                      {XM4 VBNC1 {D1P O1M}} {XM3 VBNC1 {O1P D1M}} $dm2]
-set rowSN [list {XS7 P2 {CMC RBP}} {XS5 P1 {VBP1 RBP}} {XS3N P2 {O1P RTP}} {XS1N P1 {VCM RTP}} \
-                {XS2N P1 {RTM VCM}} {XS4N P2 {RTM O1M}} {XS6 P1 {RBM VBP1}} {XS8 P2 {RBM CMC}}]
+set rowSN [list {XS9 P2B {CMC CMC} SD} {XS7 P2 {CMC RBP}} {XS5 P1 {VBP1 RBP}} {XS3N P2 {O1P RTP}} \
+                {XS1N P1 {VCM RTP}} {XRC RST {VBP1 CMC} SD} {XS2N P1 {RTM VCM}} {XS4N P2 {RTM O1M}} \
+                {XS6 P1 {RBM VBP1}} {XS8 P2 {RBM CMC}} {XS9 P2B {CMC CMC} SD}]
 set rowSP [list {XS3P P2B {O1P RTP}} {XS1P P1B {VCM RTP}} {XS2P P1B {RTM VCM}} {XS4P P2B {RTM O1M}}]
+set rowRP [list {XROP RST_N {VCM O1P VCM O1P VCM}} {XROM RST_N {VCM O1M VCM O1M VCM}}]
 set rowPC [list $dm2 {XM5 VBPC1 {U1P O1P}} {XM6 VBPC1 {O1M U1M}} \
                      {XM6 VBPC1 {U1M O1M}} {XM5 VBPC1 {O1P U1P}} $dm2]
 set rowPL [list $dm2 {XM7 CMC {RAIL U1P}} {XM8 CMC {U1M RAIL}} \
@@ -295,7 +303,7 @@ set e [zone zC_hi [expr {[dev_top C $yC]+0.55}] 1 {VBNC1}]
 set yb3 [q [expr {$e + 0.75}]]
 set e [zone zSN_lo [expr {$yb3+0.75}] 1 {O1P/O1M CMC VBP1 VCM RBP/RBM RTP/RTM}]
 set ySN [dev_origin_above SN [expr {$e + 0.55}]]
-set e [zone zSN_hi [expr {[dev_top SN $ySN]+0.55}] 1 {P1 P2}]
+set e [zone zSN_hi [expr {[dev_top SN $ySN]+0.55}] 1 {P1 P2 P2B RST}]
 set yb4 [q [expr {$e + 0.75}]]
 # n-well region
 set yb5 [q [expr {$yb4 + 2.5}]]
@@ -303,7 +311,11 @@ set e [zone zSP_lo [expr {$yb5+0.75}] 1 {P2B P1B}]
 set ySP [dev_origin_above SP [expr {$e + 0.55}]]
 set e [zone zSP_hi [expr {[dev_top SP $ySP]+0.55}] 1 {RTP/RTM VCM O1P/O1M}]
 set yb6 [q [expr {$e + 0.75}]]
-set e [zone zPC_lo [expr {$yb6+0.75}] 1 {VBPC1}]
+set e [zone zRP_lo [expr {$yb6+0.75}] 1 {O1P/O1M VCM}]
+set yRP [dev_origin_above RP [expr {$e + 0.55}]]
+set e [zone zRP_hi [expr {[dev_top RP $yRP]+0.55}] 1 {RST_N}]
+set yb6r [q [expr {$e + 0.75}]]
+set e [zone zPC_lo [expr {$yb6r+0.75}] 1 {VBPC1}]
 set yPC [dev_origin_above PC [expr {$e + 0.55}]]
 set e [zone zPC_hi [expr {[dev_top PC $yPC]+0.55}] 1 {U1M O1M O1P U1P}]
 set yb7 [q [expr {$e + 0.75}]]
@@ -321,13 +333,14 @@ row PB $rowPb [pitch_of PA] $yPb zG     zPb_hi 0    $yb2 $XBAR 0.3
 row C  $rowC  [pitch_of C]  $yC  zC_lo  zC_hi  $yb2 $yb3 $XBAR 0
 row SN $rowSN $SWP          $ySN zSN_lo zSN_hi $yb3 $yb4 $XBAR 0
 row SP $rowSP $SWP          $ySP zSP_lo zSP_hi $yb5 $yb6 $XBAR 0
-row PC $rowPC [pitch_of PC] $yPC zPC_lo zPC_hi $yb6 $yb7 $XBAR 0
+row RP $rowRP [pitch_of RP] $yRP zRP_lo zRP_hi $yb6 $yb6r $XBAR 0
+row PC $rowPC [pitch_of PC] $yPC zPC_lo zPC_hi $yb6r $yb7 $XBAR 0
 row PL $rowPL [pitch_of PL] $yPL zPL_lo zPL_hi $yb7 $yb8 $XBAR 0
 
 # Tap rings: substrate ladder around the NMOS rows, well ladder around the PMOS rows
 foreach yb [list $yb0 $yb1 $yb2 $yb3 $yb4] { tapbar p [expr {-$XBAR}] $yb $XBAR $yb }
 foreach xb [list [expr {-$XBAR}] $XBAR] { tapbar p $xb $yb0 $xb $yb4 }
-foreach yb [list $yb5 $yb6 $yb7 $yb8] { tapbar n [expr {-$XBAR}] $yb $XBAR $yb }
+foreach yb [list $yb5 $yb6 $yb6r $yb7 $yb8] { tapbar n [expr {-$XBAR}] $yb $XBAR $yb }
 foreach xb [list [expr {-$XBAR}] $XBAR] { tapbar n $xb $yb5 $xb $yb8 }
 R nwell [expr {-$XBAR-0.6}] [expr {$yb5-0.6}] [expr {$XBAR+0.6}] [expr {$yb8+0.6}]
 
@@ -395,22 +408,24 @@ set xB [q [expr {$C0 + 1.0}]]
 foreach side {-1 1} {
     set P [expr {$side < 0}]
     riser TAIL [expr {$side*$xA}] {zT_hi zPa_lo zPb_hi}
-    riser VCM  [expr {$side*$xA}] {zSN_lo zSP_hi}
+    riser VCM  [expr {$side*$xA}] {zSN_lo zSP_hi zRP_lo}
     riser [expr {$P ? "D1M" : "D1P"}] [expr {$side*$xB}] {zPa_lo zPb_hi zC_lo}
     riser [expr {$P ? "U1P" : "U1M"}] [expr {$side*$xB}] {zPC_hi zPL_lo}
     # capacitors: bottom plates enter their strip from below, top plates their body
     riser [expr {$P ? "RBP" : "RBM"}] [expr {$side*$xRBP}] {zSN_lo} [expr {$yCAP - $CR_STRY + 0.3}]
     riser [expr {$P ? "RTP" : "RTM"}] [expr {$side*$xRTP}] {zSN_lo zSP_hi} [expr {$yCAP - $CR_TOPY + 0.5}]
     riser CMC [expr {$side*$xCMC}] {zSN_lo zPL_hi} [expr {$yCAP - $CC_STRY + 0.3}]
-    riser [expr {$P ? "O1P" : "O1M"}] [expr {$side*$xO1}] {zC_lo zSN_lo zSP_hi zPC_hi} [expr {$yCAP - $CC_TOPY + 0.5}]
+    riser [expr {$P ? "O1P" : "O1M"}] [expr {$side*$xO1}] {zC_lo zSN_lo zSP_hi zRP_lo zPC_hi} [expr {$yCAP - $CC_TOPY + 0.5}]
 }
+# P2B reaches the charge dummy below the n-well
+riser P2B $xB {zSN_hi zSP_lo}
 
 # ---------------------------------------------------------------------------------------------
 # Tracks: each from its leftmost to its rightmost point. Gate and bias tracks that end in a port
 # run out past the left bar (G1M past the right bar, mirroring G1P).
 
 set PORT_END [q [expr {$XBAR + 0.5}]]
-foreach n {VBN1 VBNC1 VBPC1 P1 P2 P1B P2B VBP1} {
+foreach n {VBN1 VBNC1 VBPC1 P1 P2 P1B P2B VBP1 RST RST_N} {
     foreach z $ZONES {
         if {[info exists TRACK($z,$n)]} { track_point $z $n [expr {-$PORT_END}] }
     }
@@ -453,6 +468,8 @@ port_on_track P1 zSN_hi -1
 port_on_track P1B zSP_lo -1
 port_on_track P2 zSN_hi -1
 port_on_track P2B zSP_lo -1
+port_on_track RST zSN_hi -1
+port_on_track RST_N zRP_hi -1
 label_port VDD metal1 [expr {-1.0}] [expr {$yb8-0.165}] 1.0 [expr {$yb8+0.165}]
 label_port VSS metal1 [expr {-1.0}] [expr {$yb0-0.165}] 1.0 [expr {$yb0+0.165}]
 
