@@ -34,7 +34,7 @@ foreach phase 0 1
     echo "bias check failed: O1 common mode is not within 10 mV of VCM"
     let const.fail = 1
   end
-  if abs(iota/(40/9*10u) - 1) > 0.2
+  if abs(iota/(40/9*10.4u) - 1) > 0.2
     echo "bias check failed: ota1 current is more than 20 % from the tail mirror"
     let const.fail = 1
   end

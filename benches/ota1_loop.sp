@@ -16,7 +16,8 @@ foreach phase 1 0
 
   * BIAS CHECK
   * The extracted ota1 renumbers its devices, so the pair is judged by node voltages and
-  * by the OTA's own supply current, which must match the tail mirror (40/9 of IBIAS).
+  * by the OTA's own supply current, which must match the tail mirror (40/9 of the 10.4 uA
+  * that bias sends into the tail diode).
   let o1cm = (v(o1p)+v(o1m))/2 - v(vcm)
   let leak = abs(i(lg1p)) + abs(i(lg1m))
   let iota = i(vdo)
@@ -27,7 +28,7 @@ foreach phase 1 0
     echo "bias check failed: O1 common mode is not within 10 mV of VCM"
     let const.fail = 1
   end
-  if abs(iota/(40/9*10u) - 1) > 0.2
+  if abs(iota/(40/9*10.4u) - 1) > 0.2
     echo "bias check failed: ota1 current is more than 20 % from the tail mirror"
     let const.fail = 1
   end

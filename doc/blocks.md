@@ -23,10 +23,10 @@ comparator precharges in P1 and decides from the falling edge of P1.
 | Block | Ports |
 |---|---|
 | bias | IBIAS VCMI VBN1 VBNC1 VBPC1 VBP1 IB2 VREFP VREFN VDD VSS |
-| ota1 | G1P G1M O1P O1M VCM VBN1 VBNC1 VBPC1 VBP1 CMC P1 P1B P2 P2B VDD VSS |
+| ota1 | G1P G1M O1P O1M VCM VBN1 VBNC1 VBPC1 VBP1 CMC P1 P1B P2 P2B RST RST_N VDD VSS |
 | sc1 | INP INM VCM VREFP VREFN VCMI S1P S1M G1P G1M O1P O1M P1 P1B P1D P1DB P2 P2B P2D P2DB SP1P SN1P SP1M SN1M CAL_SHORT RST RST_N VDD VSS |
 | trim | TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 S1P S1M VREFP VREFN P1 P1B P2 P2B VDD VSS |
-| ota2 | G2P G2M O2P O2M VCM IB2 P1 P1B P2 P2B VDD VSS |
+| ota2 | G2P G2M O2P O2M VCM IB2 P1 P1B P2 P2B RST VDD VSS |
 | sc2 | O1P O1M G2P G2M O2P O2M VCM VREFP VREFN P1 P1B P1D P1DB P2 P2B P2D P2DB SPD2P SND2P SPD2M SND2M RST RST_N VDD VSS |
 | comparator | O2P O2M CMPCLK Y YB VDD VSS |
 | clkgen | CLK RST_N P1 P1B P1D P1DB P2 P2B P2D P2DB CMPCLK RST VDD VSS |
@@ -55,6 +55,10 @@ the above) are only included by benches.
   offset by one LSB (the converter reads the input as higher), so during calibration a
   positive bitstream sum clears the bit under test.
 - RST is the complement of RST_N, made in clkgen.
+- In reset every integrator node that only capacitors hold is driven to its working level:
+  O1 and O2 to VCM, CMC of ota1 to VBP1 and CMC of ota2 to IB2 (their refresh levels),
+  F1 to VREFN, G1 to VCMI and G2 to VCM. The CMFB sense capacitors then hold their working
+  charge when RST_N rises, whatever the operating point left on them.
 - CMC, the gate line of the OTA1 loads that the CMFB drives, is brought out of ota1 only
   so that one-phase testbenches can give it a DC path. Nothing connects to it in the core.
 
