@@ -1,7 +1,13 @@
 .subckt ota1 G1P G1M O1P O1M VCM VBN1 VBNC1 VBPC1 VBP1 CMC P1 P1B P2 P2B RST RST_N VDD VSS
 
 * TAIL AND INPUT PAIR
-XM0 TAIL VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 45 uA, 4.4x the bias diode
+* The tail and the pair get 0.17 to 0.24 V each, least at the cold corners (tail 0.174 V at
+* ss_cold, pair 0.170 V at fs_cold). That is enough, because the tail is saturated there:
+* 46 mV more, with VCMI 54 mV higher, added 1.4 % of current at ss_cold and took 5 deg of P1
+* margin from the G1 switches. The OTA draws 13.6 % less than its 46.2 uA mirror at ss_cold
+* (12.8 to 13.3 % at sf_cold and fs_cold, at most 6.7 % elsewhere) because its diode in bias
+* sits at 0.71 V, not for want of headroom. doc/notes/ota1-tail-headroom.md has every corner.
+XM0 TAIL VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 46 uA, 4.4x the bias diode
 XM1 D1M G1P TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ moderate inversion, gm/Id near 20
 XM2 D1P G1M TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matched to XM1
 

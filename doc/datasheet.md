@@ -54,7 +54,7 @@ olenta_cal (rtl/olenta_cal.sv):
 | INP, INM | 0.9 V +- 0.45 V | 500 Ohm source each |
 | CLK | 1 MHz, 50 % duty | 2 ns edges through 100 Ohm |
 | BS load | 20 fF | |
-| Reset | RST_N low for 3 cycles or more | the integrators start empty, BS is 0 |
+| Reset | RST_N low for 3 cycles or more | the integrators start empty, with O1 and O2 at their working common modes at the first P1 (reset bench), BS is 0 |
 | Start-up | 50 us at most from a supply ramp to a toggling bitstream | startup bench |
 | Calibration | 230,080 cycles (0.23 s) from the edge that raises CAL_SHORT, which is two edges after the first edge that samples CAL_START high | doc/calibration.md |
 
