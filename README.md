@@ -136,8 +136,11 @@ with the drawn blocks extracted, by `make crossings` at commit 0f869c6. Every ro
 each block's shortest bench is met there, and doc/crossings.md records the command, the
 figures and the failures that the earlier runs of that day found and that were mended
 (a bench source in the one-phase rig, the cmfb1 step, and the clkgen phase complements).
-Settling is slowest at ff, 1.98 V, -40 C (277.8 ns), where the O1 common mode is still
-0.27 V high five cycles after reset.
+In that run settling was slowest at ff, 1.98 V, -40 C (277.8 ns), where the O1 common mode
+was still 0.27 V high five cycles after reset. Since reset holds the CMFB lines at their
+working levels (commit 0a9c283) the same bench reads 126.1 ns there (`signoff sim
+signoff/crossings/olenta_crossings.toml settling --corner ff_cold` at commit 7a5514d), and
+the reset bench was run at each crossing on its own (doc/crossings.md).
 
 Every row of the specification is met. signoff/pending holds only the CI wall time, which missed the 30-minute aim in the run above. The stretch goal of
 86 dB SNDR in the model is met too.
@@ -176,7 +179,7 @@ sharing the cores.
 | doc/crossings.md | the crossing runs outside CI |
 | doc/notes/ | one note a design failure, with its cause and fix |
 
-The notes: doc/notes/clock-delays.md, doc/notes/comparator-latch.md, doc/notes/dc-paths-leakage.md, doc/notes/input-switch-rc.md, doc/notes/int1-common-mode-start.md, doc/notes/int2-reset-and-cmfb.md, doc/notes/layout-trim.md, doc/notes/model-bench-parallel-runs.md, doc/notes/model-trim-first-steps.md, doc/notes/noise-operating-point.md, doc/notes/one-phase-cmc-source.md, doc/notes/ota1-cmfb-level.md, doc/notes/ota1-layout.md, doc/notes/ota1-p1-margin.md, doc/notes/ota2-loop-measure.md, doc/notes/ota2-mirrors.md, doc/notes/reset-recovery-offset.md, doc/notes/vcmi-level.md.
+The notes: doc/notes/clock-delays.md, doc/notes/comparator-latch.md, doc/notes/dc-paths-leakage.md, doc/notes/input-switch-rc.md, doc/notes/int1-common-mode-start.md, doc/notes/int2-reset-and-cmfb.md, doc/notes/layout-trim.md, doc/notes/model-bench-parallel-runs.md, doc/notes/model-trim-first-steps.md, doc/notes/noise-operating-point.md, doc/notes/one-phase-cmc-source.md, doc/notes/ota1-cmfb-level.md, doc/notes/ota1-layout.md, doc/notes/ota1-p1-margin.md, doc/notes/ota1-tail-headroom.md, doc/notes/ota2-loop-measure.md, doc/notes/ota2-mirrors.md, doc/notes/reset-recovery-offset.md, doc/notes/vcmi-level.md.
 
 ## Tools
 

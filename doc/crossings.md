@@ -12,6 +12,17 @@ signoff sim signoff/crossings/olenta_crossings.toml ota1_loop noise settling cmf
 
 The command exited with code 0.
 
+The reset bench joined the rows later. Its two rows come from seven separate runs at
+commit 886f5bc, one crossing at a time, each exiting with code 0:
+
+```
+signoff sim signoff/crossings/olenta_crossings.toml reset --corner NAME
+```
+
+The circuit changed with it (reset holds both CMFB lines, and the OTA1 tail mirror is 3.75 %
+stronger), so the other rows below are those of commit 0f869c6. The settling bench at
+ff_cold, run the same way at commit 7a5514d, reads 126.09 ns against the 277.76 ns below.
+
 ## Corners
 
 | Corner | Process, supply, temperature, passives |
@@ -44,6 +55,8 @@ Each row of the sign-off configuration, judged at every crossing.
 | Time for which the VREFP and VREFN selects of one capacitor are both on | at most 0 | 0 | ns | ss_hot | 0 | 0 | met on the schematic |
 | BS bits latched wrong, reset included | at most 0 | 0 |  | ss_hot | 0 | 0 | met on the schematic |
 | Signed trim step from code 32 to 33: a higher code must read as a higher input | at least 0.1 | 0.40931 | mV | tt_low_rc | 0.40931 | 0.47036 | met on the schematic |
+| First-integrator output common mode against VCM at the start and end of the first P1 after a three-cycle reset | at most 20 | 7.4076 | mV | sf_cold | 0.52093 | 7.4076 | met on the schematic |
+| First-integrator state, \|O1P - O1M\| as P2 falls, that the first P1 after a three-cycle reset starts from | at most 5 | 0.38767 | mV | fs_cold | 0.0025089 | 0.38767 | met on the schematic |
 
 ## Failures
 
@@ -146,4 +159,30 @@ row refsel_overlap, met on the schematic: 0 ns (at most 0) at ss_hot; 7 values f
 row refsel_bits, met on the schematic: 0 (at most 0) at ss_hot; 7 values from 0 to 0
 row trim_polarity, met on the schematic: 0.40931 mV (at least 0.1) at tt_low_rc; 7 values from 0.40931 to 0.47036
 Not a sign-off. Schematic of bias, ota2, sc2, clkgen, refsel and 1 more; runs in build/crossings/spec
+```
+
+The reset runs at commit 886f5bc printed:
+
+```
+reset ss_hot: t_release=2.981e-06, t_start=3.0022e-06, t_end=3.5024e-06, cm1_a=0.0049052, cm1_b=0.0054738, x1_a=2.5262e-05, cm2_a=0.0067831, cm2_b=0.0079491, x2_a=3.0144e-10, cmc_a=0.0013857, o1_cm_mv=5.4738, x1_mv=0.025263, o2_cm_mv=7.9491, x2_mv=3.0144e-07, cmc_mv=1.3857
+reset ff_cold: t_release=2.981e-06, t_start=3.0017e-06, t_end=3.5018e-06, cm1_a=2.3795e-05, cm1_b=0.00052093, x1_a=2.0534e-05, cm2_a=0.0042911, cm2_b=0.020939, x2_a=2.78e-09, cmc_a=-0.0010457, o1_cm_mv=0.52093, x1_mv=0.020534, o2_cm_mv=20.939, x2_mv=2.78e-06, cmc_mv=-1.0457
+reset ff_hot_low: t_release=2.981e-06, t_start=3.0019e-06, t_end=3.502e-06, cm1_a=0.0042322, cm1_b=0.0058458, x1_a=-2.5089e-06, cm2_a=0.0054221, cm2_b=0.01388, x2_a=2.2556e-10, cmc_a=0.0011658, o1_cm_mv=5.8458, x1_mv=0.0025089, o2_cm_mv=13.88, x2_mv=2.2556e-07, cmc_mv=1.1658
+reset sf_cold: t_release=2.981e-06, t_start=3.0019e-06, t_end=3.5023e-06, cm1_a=0.0037632, cm1_b=0.0074076, x1_a=8.023e-05, cm2_a=0.015189, cm2_b=0.021949, x2_a=7.4236e-10, cmc_a=0.00036994, o1_cm_mv=7.4076, x1_mv=0.08023, o2_cm_mv=21.949, x2_mv=7.4236e-07, cmc_mv=0.36994
+reset fs_cold: t_release=2.981e-06, t_start=3.0021e-06, t_end=3.5022e-06, cm1_a=0.0044025, cm1_b=0.0049504, x1_a=-0.00038767, cm2_a=-0.0087854, cm2_b=-0.0075944, x2_a=-1.2116e-09, cmc_a=0.0013018, o1_cm_mv=4.9504, x1_mv=0.38767, o2_cm_mv=8.7854, x2_mv=1.2116e-06, cmc_mv=1.3018
+reset tt_high_rc: t_release=2.981e-06, t_start=3.0019e-06, t_end=3.5021e-06, cm1_a=0.0021965, cm1_b=0.0037759, x1_a=2.1979e-05, cm2_a=0.0034936, cm2_b=0.011211, x2_a=-1.2874e-10, cmc_a=0.00032755, o1_cm_mv=3.7759, x1_mv=0.021979, o2_cm_mv=11.211, x2_mv=1.2874e-07, cmc_mv=0.32755
+reset tt_low_rc: t_release=2.981e-06, t_start=3.0019e-06, t_end=3.5021e-06, cm1_a=0.0026568, cm1_b=0.0042088, x1_a=1.4542e-05, cm2_a=0.0054057, cm2_b=0.015286, x2_a=3.7103e-09, cmc_a=0.00036099, o1_cm_mv=4.2088, x1_mv=0.014542, o2_cm_mv=15.286, x2_mv=3.7103e-06, cmc_mv=0.36099
+row reset_o1_cm, met on the schematic: 5.47381 mV (at most 20) at ss_hot
+row reset_x1, met on the schematic: 0.0252625 mV (at most 5) at ss_hot
+row reset_o1_cm, met on the schematic: 0.520934 mV (at most 20) at ff_cold
+row reset_x1, met on the schematic: 0.0205342 mV (at most 5) at ff_cold
+row reset_o1_cm, met on the schematic: 5.84578 mV (at most 20) at ff_hot_low
+row reset_x1, met on the schematic: 0.00250888 mV (at most 5) at ff_hot_low
+row reset_o1_cm, met on the schematic: 7.40761 mV (at most 20) at sf_cold
+row reset_x1, met on the schematic: 0.0802302 mV (at most 5) at sf_cold
+row reset_o1_cm, met on the schematic: 4.95041 mV (at most 20) at fs_cold
+row reset_x1, met on the schematic: 0.387674 mV (at most 5) at fs_cold
+row reset_o1_cm, met on the schematic: 3.77593 mV (at most 20) at tt_high_rc
+row reset_x1, met on the schematic: 0.0219794 mV (at most 5) at tt_high_rc
+row reset_o1_cm, met on the schematic: 4.2088 mV (at most 20) at tt_low_rc
+row reset_x1, met on the schematic: 0.0145425 mV (at most 5) at tt_low_rc
 ```
