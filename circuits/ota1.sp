@@ -43,15 +43,16 @@ XS6 RBM P1 VBP1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XS7 RBP P2 CMC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS8 RBM P2 CMC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * XS9 takes back the channel charge that XS7 and XS8 leave on CMC as P2 falls. Without it the
-* O1 common mode sat 6 to 9 mV higher in P1 than in P2.
+* O1 common mode sat 8 to 9 mV higher in P1 than in P2.
 XS9 CMC P2B CMC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XS7 and XS8, drawn as two 0.5 um units
 
 * RESET
 * Reset sets the charge of the sense capacitors to their working value, VCM - VBP1, so O1
 * starts at its working common mode when RST_N rises. The operating point leaves CMC anywhere.
 * Switches at 0.9 V have little overdrive at 1.62 V and -40 C, and an NMOS there also loses
-* to its body effect, so O1 is held by lvt PMOS, about 3 kOhm each at ss_cold.
-XRC CMC RST VBP1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ CMC carries no current, so small, and its charge at release is small
+* to its body effect (sc1's O1 switches are about 150 kOhm there), so O1 is held by lvt PMOS,
+* about 3 kOhm each at ss_cold.
+XRC CMC RST VBP1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ CMC draws no current, and a small switch leaves little charge on it at release
 XROP O1P RST_N VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ takes the load-tail imbalance with O1 within 3 mV of VCM at ss_cold
 XROM O1M RST_N VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

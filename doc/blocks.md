@@ -55,10 +55,10 @@ the above) are only included by benches.
   offset by one LSB (the converter reads the input as higher), so during calibration a
   positive bitstream sum clears the bit under test.
 - RST is the complement of RST_N, made in clkgen.
-- In reset every integrator node that only capacitors hold is driven to its working level:
-  O1 and O2 to VCM, CMC of ota1 to VBP1 and CMC of ota2 to IB2 (their refresh levels),
-  F1 to VREFN, G1 to VCMI and G2 to VCM. The CMFB sense capacitors then hold their working
-  charge when RST_N rises, whatever the operating point left on them.
+- In reset the integrator nodes are held at their working levels: O1 and O2 at VCM, CMC
+  of ota1 at VBP1 and CMC of ota2 at IB2 (their refresh levels), F1 at VREFN, G1 at VCMI
+  and G2 at VCM. The CMFB sense capacitors then hold their working charge when RST_N
+  rises, whatever the operating point left on them.
 - CMC, the gate line of the OTA1 loads that the CMFB drives, is brought out of ota1 only
   so that one-phase testbenches can give it a DC path. Nothing connects to it in the core.
 
