@@ -6,7 +6,7 @@ import sys
 CONFIG = 'signoff/crossings/olenta_crossings.toml'
 CORNERS = ['ss_hot', 'ff_cold', 'ff_hot_low', 'sf_cold', 'fs_cold', 'tt_high_rc', 'tt_low_rc']
 BENCHES = ['ota1_loop', 'noise', 'settling', 'cmfb1', 'ron', 'trim', 'ota2_loop', 'cmfb2',
-           'comparator', 'clkgen', 'refsel']
+           'comparator', 'clkgen', 'refsel', 'reset']
 OUT = 'build/crossings'
 REPORT = 'doc/crossings.md'
 
