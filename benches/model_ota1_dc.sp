@@ -6,8 +6,21 @@ set num_threads=1
 alterparam ph=0
 reset
 op
+
+* BIAS CHECK
+* As in the loop and noise benches: a transfer taken off its working point is not the OTA's.
 let o1cm = (v(o1p)+v(o1m))/2 - v(vcm)
-echo "bias check: O1 CM - VCM = $&o1cm V"
+let iota = -i(vdda)
+echo "bias check: O1 CM - VCM = $&o1cm V, ota1 current $&iota A"
+let fail = 0
+if abs(o1cm) > 0.01
+  echo "bias check failed: O1 common mode is not within 10 mV of VCM"
+  let fail = 1
+end
+if abs(iota/(40/9*10u) - 1) > 0.2
+  echo "bias check failed: ota1 current is more than 20 % from the tail mirror"
+  let fail = 1
+end
 
 * TRANSFER
 * One input is swept, so the common mode moves by half a millivolt at most.
@@ -17,7 +30,9 @@ let gain = abs(deriv(out)/deriv(v(g1p)-v(g1m)))
 wrdata transfer.txt out gain
 let low = vecmin(out)
 let high = vecmax(out)
-echo "swing_low_v = $&low"
-echo "swing_high_v = $&high"
+if fail = 0
+  echo "swing_low_v = $&low"
+  echo "swing_high_v = $&high"
+end
 .endc
 .end

@@ -1,35 +1,87 @@
-input offset of the first integrator before trim, input at common mode, bit alternating
+input offset of the first integrator before trim, in calibration mode at both input signs and in normal mode
 .include benches/int1_rig.sp
-.param ud=0 rstcycles=3 yalt=1
+.param rstcycles=3 yalt=1
+
+* SEQUENCE
+* The input starts at +0.45 V, so the first cycle after reset, in normal mode with Y high,
+* moves x1 by half a full step and x1 then alternates about zero. Left 90 mV low, x1 adds
+* about 0.1 mV to every reading through OTA1's finite gain, and int2 ramps into its rail
+* within 40 cycles, which upsets the steps around it. Centring takes an input step, and
+* the bench has two, so the calibration windows come first and normal mode last.
+* CAL_SHORT rises in P2 of that first cycle and the first integrator recovers in
+* calibration mode. The reading still drifts after reset with a time constant of about
+* 7 cycles, so recovery is 24 cycles. Then the windows, 6 steps each: calibration mode at
+* +0.45 V, at -0.45 V, and normal mode at 0 V. Changes are made in P2, when neither the
+* input nor the VCM switches are on. The step that holds an input change reads wrong, and
+* so do the step that holds a mode change and the next one, while the input pins and the
+* bench's VCM settle within a cycle behind 500 Ohm and 100 Ohm. One more step is skipped
+* after each change for margin.
+.param recovery=24
+.param first={rstcycles+recovery}
+.param ud=0.45 tcalon={rstcycles*tclk+0.75*tclk}
+.param ustep1=-0.9 tstep1={(first+6)*tclk+0.75*tclk}
+.param tcaloff={(first+14)*tclk+0.75*tclk} ustep2=-0.45 tstep2={tcaloff}
+.csparam first={first}
+
+* A reading needs x1 steps to about a microvolt, 1e-5 of the 0.18 V step, so the relative
+* tolerance is tightened tenfold. With the default tolerance the readings moved by 0.02 to
+* 0.4 mV between maximum steps of 2 and 20 ns; with 1e-4 the step can go to 20 ns
+* (doc/notes/bench-steps-offset-trim-dc-model.md).
+.options reltol=1e-4
 
 .control
 set num_threads=1
-tran 2n 12u
+tran 2n 50u 0 20n
 let x1 = v(o1p)-v(o1m)
 
-* x1 at the end of P2, cycles 5 to 11
-let samples = vector(7)
-let k = 0
-while k < 7
-  let t = (k+5)*1u + 0.99u
-  let xk = -1e30
-  meas tran xk find x1 at=$&t
-  let samples[k] = xk
-  let k = k + 1
-end
-
-* A failed measure keeps its sentinel, and then no figure is printed.
+* WINDOWS
 * Two cycles of opposite bits add 2 a1 u, and their difference is 2 a1 times full scale.
-let steps = samples[1,6] - samples[0,5]
+* A failed measure keeps its sentinel, and then no figure is printed.
+let starts = vector(3)
+let starts[0] = first
+let starts[1] = first + 8
+let starts[2] = first + 17
+let readings = vector(3)
+let gains = vector(3)
+let lost = 0
 let sign = vector(6)
 let sign = 1 - 2*(sign - 2*floor(sign/2))
-let common = mean(steps)
-let alternate = abs(mean(steps*sign))
-let offset_mv = 1000*0.9*common/alternate
-let a1 = alternate/0.9
-if vecmin(samples) > -1e29
+let w = 0
+while w < 3
+  let samples = vector(7)
+  let k = 0
+  while k < 7
+    let t = (starts[w] - 1 + k)*1u + 0.99u
+    let xk = -1e30
+    meas tran xk find x1 at=$&t
+    let samples[k] = xk
+    let k = k + 1
+  end
+  let steps = samples[1,6] - samples[0,5]
+  let readings[w] = 1000*0.9*mean(steps)/abs(mean(steps*sign))
+  let gains[w] = abs(mean(steps*sign))/0.9
+  if vecmin(samples) < -1e29
+    let lost = lost + 1
+  end
+  let w = w + 1
+end
+
+* FIGURES
+let cal_pos_mv = readings[0]
+let cal_neg_mv = readings[1]
+let offset_mv = readings[2]
+let a1 = gains[2]
+let cal_offset_mv = (cal_pos_mv + cal_neg_mv)/2
+let mode_gap_mv = abs(offset_mv - cal_offset_mv)
+let isolation_mv = abs(cal_pos_mv - cal_neg_mv)
+if lost = 0
   echo "a1 = $&a1"
   echo "offset_mv = $&offset_mv"
+  echo "cal_pos_mv = $&cal_pos_mv"
+  echo "cal_neg_mv = $&cal_neg_mv"
+  echo "cal_offset_mv = $&cal_offset_mv"
+  echo "mode_gap_mv = $&mode_gap_mv"
+  echo "isolation_mv = $&isolation_mv"
 else
   echo "a sample of x1 was not measured: no offset reported"
 end

@@ -1,55 +1,91 @@
-signed trim shifts of the first integrator: range, and the steps at the major carries and at mid code
+signed trim shifts of the first integrator: range, the steps at the major carries and at mid code, and the bit weights
 .include benches/int1_rig.sp
-.param ud=0 rstcycles=2 yalt=1
+.param rstcycles=3 yalt=1
+
+* SEQUENCE
+* As in the offset bench, the first cycle after reset integrates +0.45 V, so x1 alternates
+* about zero, and the first window follows a recovery of 24 cycles. TRIM then steps through
+* twelve codes, 4 cycles each. A code is set in P1, when every trim unit's rail sits at
+* VREFN and its far node is being reset, so the step of that cycle already carries the
+* whole shift and no step is skipped. Neighbours are read in adjacent windows, so the
+* reading's slow drift after reset leaves each step almost untouched.
+.param recovery=24
+.param first={rstcycles+recovery}
+.param ud=0.45 ustep1=-0.45 tstep1={rstcycles*tclk+0.75*tclk}
+.param tcodes={(first+4)*tclk+0.25*tclk} tcode={4*tclk}
+.param code1=31 code2=32 code3=33 code4=34 code5=36 code6=40
+.param code7=48 code8=47 code9=15 code10=16 code11=0 code12=63
+.csparam first={first}
+.csparam code1={code1} code2={code2} code3={code3} code4={code4} code5={code5} code6={code6}
+.csparam code7={code7} code8={code8} code9={code9} code10={code10} code11={code11} code12={code12}
+
+* A reading needs x1 steps to about a microvolt, 1e-5 of the 0.18 V step, so the relative
+* tolerance is tightened tenfold. With the default tolerance the readings moved by 0.02 to
+* 0.4 mV between maximum steps of 2 and 20 ns; with 1e-4 the step can go to 20 ns
+* (doc/notes/bench-steps-offset-trim-dc-model.md).
+.options reltol=1e-4
 
 .control
 set num_threads=1
-setplot const
-let shifts = vector(9)
-let n = 0
-let lost = 0
+tran 2n 75u 0 20n
+let x1 = v(o1p)-v(o1m)
 
-* SHIFT AT EACH CODE
-* x1 moves by a1 (u - y) each cycle and y alternates, so the mean of four steps over the
-* mean of their magnitudes is the input that the integrator sees, in units of full scale.
-foreach code 32 33 15 16 31 47 48 0 63
-  alterparam code=$code
-  reset
-  tran 2n 8u
-  let x1 = v(o1p)-v(o1m)
+* INPUT SEEN AT EACH CODE
+* x1 moves by a1 (u - y VREF) each cycle and y alternates, so the mean of four steps over
+* the mean of their magnitudes is the input that the integrator sees, in units of full
+* scale. A failed measure keeps its sentinel, and then no figure is printed.
+let codes = vector(12)
+let codes[0] = code1
+let codes[1] = code2
+let codes[2] = code3
+let codes[3] = code4
+let codes[4] = code5
+let codes[5] = code6
+let codes[6] = code7
+let codes[7] = code8
+let codes[8] = code9
+let codes[9] = code10
+let codes[10] = code11
+let codes[11] = code12
+* The steps below read the codes by their places in this order.
+let lost = (codes[0] ne 31) | (codes[1] ne 32) | (codes[2] ne 33) | (codes[6] ne 48)
+let lost = lost | (codes[7] ne 47) | (codes[8] ne 15) | (codes[9] ne 16) | (codes[10] ne 0) | (codes[11] ne 63)
+if lost > 0
+  echo "the code order is not the one that the steps below read"
+end
+let inputs = vector(12)
+let gains = vector(12)
+let sign = vector(4)
+let sign = 1 - 2*(sign - 2*floor(sign/2))
+let n = 0
+while n < 12
   let samples = vector(5)
   let k = 0
   while k < 5
-    let t = (k+3)*1u + 0.99u
+    let t = (first + 4*n - 1 + k)*1u + 0.99u
     let xk = -1e30
     meas tran xk find x1 at=$&t
     let samples[k] = xk
     let k = k + 1
   end
   let steps = samples[1,4] - samples[0,3]
-  let sign = vector(4)
-  let sign = 1 - 2*(sign - 2*floor(sign/2))
-  let offset = 1000*0.9*mean(steps)/abs(mean(steps*sign))
-  echo "code $code: offset $&offset mV"
-  let bad = vecmin(samples) lt -1e29
-  set offv = "$&offset"
-  set badv = "$&bad"
-  setplot const
-  let shifts[n] = $offv
-  let lost = lost + $badv
+  let inputs[n] = 1000*0.9*mean(steps)/abs(mean(steps*sign))
+  let gains[n] = abs(mean(steps*sign))/0.9
+  if vecmin(samples) < -1e29
+    let lost = lost + 1
+  end
   let n = n + 1
 end
 
 * STEPS AND RANGE
 * A higher code must read as a higher input. The calibration leaves half the largest step
 * plus the count error, so every step is printed for the model.
-setplot const
-let step_mv = shifts[1] - shifts[0]
-let step_15_mv = shifts[3] - shifts[2]
-let step_31_mv = shifts[0] - shifts[4]
-let step_47_mv = shifts[6] - shifts[5]
-let low_mv = shifts[7] - shifts[0]
-let high_mv = shifts[8] - shifts[0]
+let step_mv = inputs[2] - inputs[1]
+let step_15_mv = inputs[9] - inputs[8]
+let step_31_mv = inputs[1] - inputs[0]
+let step_47_mv = inputs[6] - inputs[7]
+let low_mv = inputs[10] - inputs[1]
+let high_mv = inputs[11] - inputs[1]
 let steps = vector(4)
 let steps[0] = step_mv
 let steps[1] = step_15_mv
@@ -57,9 +93,18 @@ let steps[2] = step_31_mv
 let steps[3] = step_47_mv
 let step_min_mv = vecmin(steps)
 let step_max_mv = vecmax(steps)
+let a1 = mean(gains)
 if lost > 0
   echo "a sample of x1 was not measured: no steps or range reported"
 else
+  let n = 0
+  while n < 12
+    let code = codes[n]
+    let input = inputs[n]
+    echo "input_mv_$&code = $&input"
+    let n = n + 1
+  end
+  echo "a1 = $&a1"
   echo "step_mv = $&step_mv"
   echo "step_15_mv = $&step_15_mv"
   echo "step_31_mv = $&step_31_mv"

@@ -4,7 +4,7 @@ import sys
 import time
 import tomllib
 import xml.etree.ElementTree as ElementTree
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,7 +13,7 @@ TESTS = ROOT / "rtl" / "tb"
 CASE_FILE = ROOT / "tests" / "cases" / "cal_cases.toml"
 SIMULATOR_SEED = 1
 NEVER = 1 << 40
-COLUMNS = ["case", "expected", "outcome", "end_edge", "trim", "offset_mv", "residual_mv",
+COLUMNS = ["case", "weights", "expected", "outcome", "end_edge", "trim", "offset_mv", "residual_mv",
            "twin_outcome", "twin_end_edge", "twin_mismatches", "result"]
 
 
@@ -24,6 +24,8 @@ class Case:
     fraction: float
     expect: str
     offset_mv: float
+    parameters: object = None
+    weights: str = "binary"
     stuck_edge: int = NEVER
     stuck_value: int = 0
     after: str = ""
@@ -31,21 +33,41 @@ class Case:
     round: int = 0
 
 
+def placed_offset(parameters, entry):
+    # fraction moves the offset from its code in LSBs, between moves it that share of the
+    # way to the next code's shift, which is the step at a carry.
+    code = entry["code"]
+    offset_mv = -parameters.shift_mv(code) + entry.get("fraction", 0.0) * parameters.trim_mv[0]
+    if "between" in entry:
+        step_mv = parameters.shift_mv(code + 1) - parameters.shift_mv(code)
+        offset_mv = offset_mv - entry["between"] * step_mv
+    return float(offset_mv)
+
+
 def load_cases(path, parameters):
     """Seed and cases of the case file, each placed on its copy of the logic and its round."""
     with open(path, "rb") as handle:
         table = tomllib.load(handle)
-    lsb_mv = parameters.trim_mv[0]
+    weights = {"binary": parameters}
+    for name, values in table.get("weights", {}).items():
+        if name in weights or len(values) != 6:
+            raise ValueError(f"weights {name}: repeated name or not six bits")
+        weights[name] = replace(parameters, trim_mv=tuple(float(value) for value in values))
     cases = []
     lanes = {}
     for entry in table["case"]:
-        offset_mv = float(-parameters.shift_mv(entry["code"]) + entry["fraction"] * lsb_mv)
-        case = Case(name=entry["name"], code=entry["code"], fraction=entry["fraction"],
-                    expect=entry["expect"], offset_mv=offset_mv,
+        name = entry.get("weights", "binary")
+        if name not in weights:
+            raise ValueError(f"case {entry['name']}: no weights named {name}")
+        case = Case(name=entry["name"], code=entry["code"], fraction=entry.get("fraction", 0.0),
+                    expect=entry["expect"], offset_mv=placed_offset(weights[name], entry),
+                    parameters=weights[name], weights=name,
                     stuck_edge=entry.get("stuck_edge", NEVER),
                     stuck_value=entry.get("stuck_value", 0), after=entry.get("after", ""))
         if case.expect not in ("done", "abort") or case.name in lanes:
             raise ValueError(f"case {case.name}: bad expect or repeated name")
+        if "between" in entry and not 0 <= case.code < 63:
+            raise ValueError(f"case {case.name}: between needs a code below 63")
         if case.after:
             first = next((c for c in cases if c.name == case.after and c.round == 0), None)
             if first is None or any(c.after == case.after for c in cases):

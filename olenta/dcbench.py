@@ -1,14 +1,14 @@
 import os
+import resource
 import subprocess
 import sys
-import time
 
 import numpy as np
 
 from olenta.bitstream import sample_bits
 from olenta.decimate import density
 from olenta.model import Modulator
-from olenta.modelbench import SEED, block_parameters
+from olenta.modelbench import SEED, BiasCheckFailed, block_parameters, signoff_init
 
 FULL_SCALE = 0.9
 FS = 1e6
@@ -16,7 +16,10 @@ RESET_CYCLES = 3
 SKIP = 40
 LENGTH = 100
 INPUTS = {'minus_half': -0.45, 'zero': 0.0, 'plus_half': 0.45}
+RUNS_AT_ONCE = len(INPUTS)
 
+# The step is capped at 20 ns, not at the 2 ns print step: the same bits and densities as
+# with a 2 ns cap at every corner (doc/notes/bench-steps-offset-trim-dc-model.md).
 DECK = """whole modulator at a DC input of {u} V
 .include {header}
 .include {netlist}
@@ -27,7 +30,7 @@ DECK = """whole modulator at a DC input of {u} V
 .param ud={u} rstcycles={reset}
 .control
 set num_threads=1
-tran 2n {stop}u
+tran 2n {stop}u 0 20n
 wrdata {folder}/bs.txt v(bs)
 .endc
 .end
@@ -35,26 +38,38 @@ wrdata {folder}/bs.txt v(bs)
 
 
 def run_all(header, netlist, run_dir, root, inputs=INPUTS):
-    jobs = {}
-    start = time.monotonic()
+    # ngspice runs in each input's folder with the sign-off start-up file, and no
+    # .spiceinit of its own (see olenta.modelbench.signoff_init).
+    signoff_init()
+    folders = {}
     for name, u in inputs.items():
         folder = os.path.join(run_dir, name)
         os.makedirs(folder, exist_ok=True)
+        stale = os.path.join(folder, '.spiceinit')
+        if os.path.lexists(stale):
+            os.remove(stale)
         with open(os.path.join(folder, 'dc.sp'), 'w') as deck:
             deck.write(DECK.format(u=u, header=header, netlist=netlist, root=root, folder=folder,
                                    reset=RESET_CYCLES, stop=RESET_CYCLES + SKIP + LENGTH + 1))
-        # The rigs include project files by paths from the project root, while ngspice runs in
-        # the run folder so that its model-check files stay there.
-        with open(os.path.join(folder, '.spiceinit'), 'w') as init:
-            init.write(f'set sourcepath = ( {root} )\n')
-        log = open(os.path.join(folder, 'run.log'), 'w')
-        jobs[name] = (folder, subprocess.Popen(['ngspice', '-b', 'dc.sp'], cwd=folder,
-                                               stdout=log, stderr=subprocess.STDOUT), log)
-    for folder, process, log in jobs.values():
-        process.wait()
+        folders[name] = folder
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    codes = {}
+    waiting = list(folders)
+    running = []
+    while waiting or running:
+        while waiting and len(running) < RUNS_AT_ONCE:
+            name = waiting.pop(0)
+            log = open(os.path.join(folders[name], 'run.log'), 'w')
+            process = subprocess.Popen(['ngspice', '-b', 'dc.sp'], cwd=folders[name],
+                                       stdout=log, stderr=subprocess.STDOUT)
+            running.append((name, process, log))
+        name, process, log = running.pop(0)
+        codes[name] = process.wait()
         log.close()
-    seconds = time.monotonic() - start
-    return {name: (folder, process.returncode) for name, (folder, process, log) in jobs.items()}, seconds
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return {name: (folders[name], codes[name]) for name in inputs}, seconds
 
 
 def main():
@@ -67,9 +82,14 @@ def main():
         print(f"dc: {missing} is not set", file=sys.stderr)
         return 1
 
-    results, seconds = run_all(header, netlist, run_dir, os.getcwd())
+    try:
+        results, seconds = run_all(header, netlist, run_dir, os.getcwd())
+    except (OSError, RuntimeError) as error:
+        print(f"dc: {error}", file=sys.stderr)
+        return 1
     cycles = RESET_CYCLES + SKIP + LENGTH + 1
-    print(f"seconds_per_cycle = {seconds / cycles:.3f}")
+    print(f"# whole-modulator runs: {seconds:.1f} CPU seconds")
+    print(f"cpu_seconds_per_cycle = {seconds / cycles / len(INPUTS):.3f}")
     failed = False
     transistors = {}
     for name, (folder, code) in results.items():
@@ -97,8 +117,11 @@ def main():
     # The same window of the model's bits, from its own reset state, with the parameters that
     # block runs at this corner give. TRIM stays at 32, so the bit weights are not run.
     try:
-        parameters, _ = block_parameters(header, netlist, os.path.join(run_dir, 'model'), os.getcwd(),
-                                         trim=False)
+        parameters = block_parameters(header, netlist, os.path.join(run_dir, 'model'), os.getcwd(),
+                                      trim=False)
+    except BiasCheckFailed as error:
+        print(f"dc: bias check failed in a block run, no model figure: {error}", file=sys.stderr)
+        return 1
     except (OSError, ValueError, RuntimeError) as error:
         print(f"dc: model parameters: {error}", file=sys.stderr)
         return 1

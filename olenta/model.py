@@ -20,9 +20,14 @@ class Parameters:
     settle1_ns: float = 480.0       # time that P2 leaves for O1 to settle
     noise_uv: float = 7.0           # in-band input noise, 10 Hz to 1 kHz
     offset_mv: float = 0.0          # input offset at the mid code, before trim
+    cal_offset_mv: float = 0.0      # the same with CAL_SHORT high
     trim_mv: tuple = (0.45, 0.9, 1.8, 3.6, 7.2, 14.4)   # signed shift of TRIM bits 0 to 5
     swing1_v: tuple = (-1.0, 1.0)   # lowest and highest differential O1 that OTA1 reaches
     droop1: tuple = ((0.0,), (1.0,))   # OTA1 gain against differential output, relative to zero
+
+    @property
+    def mode_gap_mv(self):
+        return self.offset_mv - self.cal_offset_mv
 
     def shift_mv(self, code):
         code = np.asarray(code, dtype=int)

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -11,8 +12,7 @@ from olenta.model import FS, MID_CODE, Modulator, Parameters
 from olenta.sndr import sndr
 
 LEAVES = ["bias", "ota1", "sc1", "trim", "ota2", "sc2", "comparator", "clkgen", "refsel"]
-TRIM_CODES = [33, 34, 36, 40, 48, 0]   # one bit away from 32 each
-TRIM_FOREACH = 'foreach code 32 33 34 36 40 48 0'
+BIT_CODES = [33, 34, 36, 40, 48, 0]   # one bit away from 32 each
 
 # P2 load on each O1 side: Cs2, Ci1 in series with Cs1 and the S1 parasitics, the CMFB
 # capacitors and the route
@@ -29,6 +29,11 @@ FIGURE = re.compile(r'^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$')
 OTA1_PHASE = re.compile(r'^phase 0: gain ([-+0-9.eE]+) dB, unity gain at ([-+0-9.eE]+) Hz')
 OTA2_PHASE = re.compile(r'^P[12]: margin .* OTA gain ([-+0-9.eE]+) dB')
 OTA1_BIAS = re.compile(r'^bias check, phase 0: .*ota1 current ([-+0-9.eE]+) A')
+BIAS_FAILED = re.compile(r'^(bias check failed|ota2_loop: .* common mode more than)')
+
+
+class BiasCheckFailed(RuntimeError):
+    pass
 
 
 # BLOCK RUNS
@@ -52,32 +57,49 @@ def inline(path, root, seen=()):
     return lines
 
 
-def start(bench, header, netlist, run_dir, root, name=None, edit=None):
-    folder = os.path.join(run_dir, name or bench)
+def signoff_init():
+    # Signoff keeps its ngspice settings (ngbehavior=hsa among them) in the .spiceinit of
+    # SPICE_USERINIT_DIR. ngspice reads a .spiceinit in its working folder in place of that
+    # one, so a run folder must never hold its own.
+    folder = os.environ.get('SPICE_USERINIT_DIR', '')
+    if not folder or not os.path.isfile(os.path.join(folder, '.spiceinit')):
+        raise RuntimeError("SPICE_USERINIT_DIR names no folder with a .spiceinit, "
+                           "so the ngspice settings of sign-off are unknown")
+    return folder
+
+
+def run_deck(folder, deck_name, lines):
+    """Run one deck in folder with the sign-off settings and return ngspice's exit code,
+    its log lines and its CPU seconds."""
+    signoff_init()
     os.makedirs(folder, exist_ok=True)
-    body = inline(f'benches/{bench}.sp', root)
-    if edit:
-        body = [edit(line) for line in body]
-    with open(os.path.join(folder, 'run.sp'), 'w') as deck:
-        deck.write(body[0])
-        deck.write(f'.include {header}\n.include {netlist}\n')
-        deck.writelines(body[1:])
-    with open(os.path.join(folder, '.spiceinit'), 'w') as init:
-        init.write(f'set sourcepath = ( {root} )\n')
-    log = open(os.path.join(folder, 'run.log'), 'w')
-    process = subprocess.Popen(['ngspice', '-b', 'run.sp'], cwd=folder,
+    stale = os.path.join(folder, '.spiceinit')
+    if os.path.lexists(stale):
+        os.remove(stale)
+    with open(os.path.join(folder, deck_name), 'w') as deck:
+        deck.writelines(lines)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(os.path.join(folder, 'run.log'), 'w') as log:
+        code = subprocess.call(['ngspice', '-b', deck_name], cwd=folder,
                                stdout=log, stderr=subprocess.STDOUT)
-    return name or bench, folder, process, log
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    with open(os.path.join(folder, 'run.log')) as log:
+        text = log.read().splitlines()
+    return code, text, seconds
 
 
-def finish(run):
-    name, folder, process, log = run
-    code = process.wait()
-    log.close()
-    with open(os.path.join(folder, 'run.log')) as handle:
-        text = handle.read().splitlines()
+def block_run(bench, header, netlist, run_dir, root):
+    folder = os.path.join(run_dir, bench)
+    body = inline(f'benches/{bench}.sp', root)
+    lines = [body[0], f'.include {header}\n', f'.include {netlist}\n'] + body[1:]
+    code, text, seconds = run_deck(folder, 'run.sp', lines)
+    print(f"# {bench}: {seconds:.1f} CPU seconds")
     if code != 0:
-        raise RuntimeError(f"{name}: ngspice exited with code {code} (log in {folder})")
+        raise RuntimeError(f"{bench}: ngspice exited with code {code} (log in {folder})")
+    failed = [line.strip() for line in text if BIAS_FAILED.match(line.strip())]
+    if failed:
+        raise BiasCheckFailed(f"{bench}: {failed[0]} (log in {folder})")
     figures = {}
     for line in text:
         match = FIGURE.match(line)
@@ -107,27 +129,26 @@ def ota1_droop(path):
     return tuple(points), tuple(np.interp(points, output, gain) / zero)
 
 
+def trim_weights(figures):
+    # Bits 0 to 4 are set from 32 and bit 5 cleared, so code 0 gives minus the MSB weight.
+    names = [f'input_mv_{code}' for code in [MID_CODE] + BIT_CODES]
+    inputs = dict(zip([MID_CODE] + BIT_CODES, need(figures, names, 'trim')))
+    weights = [inputs[code] - inputs[MID_CODE] for code in BIT_CODES[:5]]
+    weights.append(inputs[MID_CODE] - inputs[0])
+    return tuple(weights)
+
+
 def block_parameters(header, netlist, run_dir, root, trim=True):
     # One ngspice run at a time: the sign-off run keeps every core busy, and runs started
     # together here slowed its longest bench by more than they saved. Without trim the
     # weights keep their defaults, which act only away from the mid code.
-    def one_code(code):
-        return lambda line: line.replace(TRIM_FOREACH, f'foreach code {code}')
-    if not any(line.strip() == TRIM_FOREACH for line in inline('benches/model_trim.sp', root)):
-        raise RuntimeError(f"benches/model_trim.sp has no line '{TRIM_FOREACH}'")
-    codes = [MID_CODE] + (TRIM_CODES if trim else [])
-    results = {}
-    for bench in ['ota1_loop', 'model_ota1_dc', 'ota2_loop', 'noise']:
-        results[bench] = finish(start(bench, header, netlist, run_dir, root))
-    for code in codes:
-        results[code] = finish(start('model_trim', header, netlist, run_dir, root,
-                                     name=f'model_trim_{code}', edit=one_code(code)))
+    benches = ['ota1_loop', 'model_ota1_dc', 'ota2_loop', 'noise', 'offset']
+    if trim:
+        benches.append('trim')
+    results = {bench: block_run(bench, header, netlist, run_dir, root) for bench in benches}
 
-    # OTA1 in its P2 loop: the loop gain sets the leak, the unity-gain point the settling.
-    # The bias checks of these decks judge their own rows; the model takes what the circuit
-    # does, so a failed check is counted and printed but does not stop it.
-    _, text, figures = results['ota1_loop']
-    checks = sum(line.startswith('bias check failed') for line in text)
+    # OTA1 in its P2 loop: the loop gain sets the leak, the unity-gain point the settling
+    _, text, _ = results['ota1_loop']
     found = [OTA1_PHASE.match(line) for line in text]
     found = [match for match in found if match]
     if len(found) != 1:
@@ -140,7 +161,6 @@ def block_parameters(header, netlist, run_dir, root, trim=True):
     droop = ota1_droop(os.path.join(folder, 'transfer.txt'))
 
     _, text, _ = results['ota2_loop']
-    checks += sum('common mode more than' in line for line in text)
     gains = [OTA2_PHASE.match(line) for line in text]
     gains = [float(match.group(1)) for match in gains if match]
     if len(gains) != 2:
@@ -148,33 +168,23 @@ def block_parameters(header, netlist, run_dir, root, trim=True):
     gain2_db = min(gains)
 
     folder, text, _ = results['noise']
-    checks += sum(line.startswith('bias check failed') for line in text)
-    noise_uv = noisebench.estimate(folder, bias_check=False)['inband_uv']
+    noise_uv = noisebench.estimate(folder)['inband_uv']
     current = [OTA1_BIAS.match(line) for line in text]
     current = [match for match in current if match]
     if len(current) != 1:
         raise RuntimeError("noise: no single P2 line with the ota1 current")
     tail_a = float(current[0].group(1))
 
-    inputs = {}
-    a1 = []
-    for code in codes:
-        _, _, figures = results[code]
-        value, gain = need(figures, [f'input_mv_{code}', f'a1_{code}'], f'model_trim_{code}')
-        inputs[code] = value
-        a1.append(gain)
-    a1 = float(np.mean(a1))
-    _, _, figures = results[MID_CODE]
-    offset_mv, = need(figures, ['offset_mv'], 'model_trim_32')
+    # Offsets in both modes, and the integrator gain, from one transient
+    _, _, figures = results['offset']
+    offset_mv, cal_offset_mv, a1 = need(figures, ['offset_mv', 'cal_offset_mv', 'a1'], 'offset')
 
-    # Bits 0 to 4 are set from 32 and bit 5 cleared, so code 0 gives minus the MSB weight.
     weights = Parameters().trim_mv
     if trim:
-        weights = [inputs[code] - inputs[MID_CODE] for code in TRIM_CODES[:5]]
-        weights.append(inputs[MID_CODE] - inputs[0])
+        weights = trim_weights(results['trim'][2])
 
     loop1 = 10 ** (loop_db / 20)
-    parameters = Parameters(
+    return Parameters(
         a1=a1,
         gain1=loop1 * (1 + a1),
         gain2=10 ** (gain2_db / 20),
@@ -183,11 +193,11 @@ def block_parameters(header, netlist, run_dir, root, trim=True):
         settle1_ns=SETTLE1_NS,
         noise_uv=noise_uv,
         offset_mv=offset_mv,
-        trim_mv=tuple(weights),
+        cal_offset_mv=cal_offset_mv,
+        trim_mv=weights,
         swing1_v=(low, high),
         droop1=droop,
     )
-    return parameters, checks
 
 
 # MODEL RUNS
@@ -203,17 +213,21 @@ def sine_sndr(parameters, run_dir):
 
 
 def calibration_offsets(parameters):
-    # Every offset within the trim range at 1/8 of the mean step, both signs, with the
-    # offset of this corner's own circuit among them.
+    # Normal-mode offsets at 1/8 of the mean step, both signs, within 12 mV and with a
+    # calibration-mode offset that the trim reaches, and this corner's own circuit among them
     step = abs(parameters.trim_mv[0])
-    low = max(-12.0, -parameters.shift_mv(63))
-    high = min(12.0, -parameters.shift_mv(0))
+    gap = parameters.mode_gap_mv
+    low = max(-12.0, gap - parameters.shift_mv(63))
+    high = min(12.0, gap - parameters.shift_mv(0))
     grid = np.arange(np.ceil(low / step * 8), np.floor(high / step * 8) + 1) * step / 8
     return np.append(grid, parameters.offset_mv)
 
 
 def residuals(parameters, offsets_mv):
-    modulator = Modulator(parameters, offsets_mv, seed=SEED)
+    # The search sees the offset of the calibration mode, and the converter keeps the
+    # trim shift that it chose in normal mode.
+    offsets_mv = np.asarray(offsets_mv, dtype=float)
+    modulator = Modulator(parameters, offsets_mv - parameters.mode_gap_mv, seed=SEED)
     result = calsearch.search(lambda trim: modulator.step(0.0, trim), offsets_mv.size)
     residual = np.abs(offsets_mv + parameters.shift_mv(result.trim))
     return residual, result
@@ -230,7 +244,10 @@ def main():
 
     start = time.monotonic()
     try:
-        parameters, checks = block_parameters(header, netlist, run_dir, os.getcwd())
+        parameters = block_parameters(header, netlist, run_dir, os.getcwd())
+    except BiasCheckFailed as error:
+        print(f"model: bias check failed in a block run, no model figure: {error}", file=sys.stderr)
+        return 1
     except (OSError, ValueError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -252,7 +269,6 @@ def main():
         return 1
     worst = int(np.argmax(residual))
 
-    print(f"bias_checks_failed = {checks}")
     print(f"block_seconds = {blocks:.1f}")
     print(f"sine_seconds = {sine:.1f}")
     print(f"search_seconds = {search:.1f}")
@@ -260,6 +276,8 @@ def main():
     print(f"worst_offset_mv = {offsets[worst]:.4f}")
     print(f"noise_uv = {parameters.noise_uv:.3f}")
     print(f"offset_mv = {parameters.offset_mv:.4f}")
+    print(f"cal_offset_mv = {parameters.cal_offset_mv:.4f}")
+    print(f"mode_gap_mv = {parameters.mode_gap_mv:.4f}")
     print(f"lsb_mv = {parameters.trim_mv[0]:.4f}")
     print(f"sndr_db = {sndr_db:.2f}")
     print(f"residual_mv = {residual[worst]:.4f}")

@@ -93,3 +93,29 @@ def test_block_decks_lose_leaf_includes(tmp_path):
     (tmp_path / 'benches' / 'rig.sp').write_text('.include circuits/ota1.sp\nvdd vdd 0 1.8\n')
     lines = modelbench.inline('benches/deck.sp', str(tmp_path))
     assert lines == ['title line\n', 'vdd vdd 0 1.8\n', '.include circuits/int1.sp\n', '.end\n']
+
+
+def test_mode_gap_moves_residual():
+    # Offsets at whole codes of a 0.5 mV LSB, so the search alone leaves almost nothing.
+    # The search sees the calibration-mode offset, 1 mV below the normal-mode one, and
+    # the normal mode keeps that 1 mV.
+    weights = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
+    offsets = np.array([-6.0, 0.0, 3.5])
+    alike = Parameters(noise_uv=0.0, trim_mv=weights)
+    gapped = Parameters(noise_uv=0.0, trim_mv=weights, offset_mv=1.0, cal_offset_mv=0.0)
+    assert gapped.mode_gap_mv == pytest.approx(1.0)
+    before, first = modelbench.residuals(alike, offsets)
+    after, second = modelbench.residuals(gapped, offsets)
+    assert first.done.all() and second.done.all()
+    assert before == pytest.approx([0.0, 0.0, 0.0], abs=0.1)
+    assert after - before == pytest.approx([1.0, 1.0, 1.0], abs=0.1)
+
+
+def test_offset_grid_keeps_calibration_offset_in_trim_range():
+    parameters = Parameters(offset_mv=1.2, cal_offset_mv=0.2)
+    offsets = modelbench.calibration_offsets(parameters)
+    assert offsets[-1] == pytest.approx(1.2)
+    calibration = offsets - parameters.mode_gap_mv
+    assert offsets.min() >= -12.0 and offsets.max() <= 12.0
+    assert calibration.min() >= -parameters.shift_mv(63) - 1e-9
+    assert calibration.max() <= -parameters.shift_mv(0) + 1e-9

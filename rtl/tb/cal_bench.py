@@ -41,16 +41,25 @@ RECORDS = {}
 
 
 class Source:
-    # One model lane a case, so that the logic and the twin see the same noise draws
+    # One model lane a case, so that the logic and the twin see the same noise draws, and
+    # one model for each set of trim weights
     def __init__(self, cases):
-        self.model = Modulator(PARAMETERS, [case.offset_mv for case in cases], SEED)
+        self.groups = []
+        for weights in dict.fromkeys(case.weights for case in cases):
+            lanes = np.array([n for n, case in enumerate(cases) if case.weights == weights])
+            parameters = cases[lanes[0]].parameters
+            model = Modulator(parameters, [cases[n].offset_mv for n in lanes], SEED)
+            self.groups.append((lanes, model))
         self.stuck_edge = np.array([case.stuck_edge for case in cases])
         self.stuck_bit = np.array([2 * case.stuck_value - 1 for case in cases])
         self.edge = 0
 
     def __call__(self, trim):
         self.edge += 1
-        bits = self.model.step(0.0, trim)
+        trim = np.asarray(trim)
+        bits = np.empty(self.stuck_edge.size, dtype=int)
+        for lanes, model in self.groups:
+            bits[lanes] = model.step(0.0, trim[lanes])
         return np.where(self.edge >= self.stuck_edge, self.stuck_bit, bits)
 
 
@@ -177,7 +186,7 @@ async def run_round(dut, cases, lanes):
         record.end = int(end[number])
         record.trim = held & 63
         record.outcome = "done" if held >> 7 else "abort"
-        record.residual_mv = case.offset_mv + float(PARAMETERS.shift_mv(record.trim))
+        record.residual_mv = case.offset_mv + float(case.parameters.shift_mv(record.trim))
         if record.outcome != case.expect:
             record.problems.append(f"search ended in {record.outcome}, expected {case.expect}")
         if record.outcome == "done" and abs(record.residual_mv) > LIMIT_MV:
@@ -209,8 +218,8 @@ def write_results():
             if record is None:
                 continue
             residual = f"{record.residual_mv:.4f}" if record.outcome == "done" else ""
-            writer.writerow([case.name, case.expect, record.outcome, record.end, record.trim,
-                             f"{case.offset_mv:.4f}", residual, record.twin_outcome,
+            writer.writerow([case.name, case.weights, case.expect, record.outcome, record.end,
+                             record.trim, f"{case.offset_mv:.4f}", residual, record.twin_outcome,
                              record.twin_end, record.mismatches,
                              "miss" if record.problems else "pass"])
 

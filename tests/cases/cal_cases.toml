@@ -1,11 +1,21 @@
 # Offsets are placed at the code that cancels them, moved by a fraction of the LSB:
-# offset_mv = -shift_mv(code) + fraction * trim_mv[0], with the model's nominal Parameters.
+# offset_mv = -shift_mv(code) + fraction * trim_mv[0], with the model's nominal Parameters
+# unless a case names other trim weights. "between" moves the offset that share of the way
+# to the shift of the next code, across the step from code to code + 1.
 # stuck_edge is the first edge, counted from the edge at which CAL_SHORT rises, from which
 # BS holds stuck_value. 0 holds it from reset on. A case with "after" runs on the copy of
 # the logic that the named case used, once every first search has ended, and starts it
 # again without a reset.
 
 seed = 1
+
+# Trim weights in mV, bits 0 to 5. The drawn array is not binary: rising and falling put
+# 10 % between the LSB and the MSB, 2 % a bit, and carry makes the step from 31 to 32
+# 0.8 mV, the largest that the trim rows allow.
+[weights]
+rising = [0.45, 0.918, 1.872, 3.816, 7.776, 15.84]
+falling = [0.45, 0.882, 1.728, 3.384, 6.624, 12.96]
+carry = [0.45, 0.9, 1.8, 3.6, 7.2, 14.75]
 
 [[case]]
 name = "mid_code"
@@ -101,6 +111,83 @@ expect = "done"
 name = "top_code_minus"
 code = 63
 fraction = -0.1
+expect = "done"
+
+[[case]]
+name = "rising_code_32_plus"
+weights = "rising"
+code = 32
+fraction = 0.2
+expect = "done"
+
+[[case]]
+name = "rising_carry_31_middle"
+weights = "rising"
+code = 31
+between = 0.5
+expect = "done"
+
+[[case]]
+name = "rising_carry_15_middle"
+weights = "rising"
+code = 15
+between = 0.5
+expect = "done"
+
+[[case]]
+name = "rising_code_3_plus"
+weights = "rising"
+code = 3
+fraction = 0.1
+expect = "done"
+
+[[case]]
+name = "rising_top_code_minus"
+weights = "rising"
+code = 63
+fraction = -0.1
+expect = "done"
+
+[[case]]
+name = "falling_carry_31_plus"
+weights = "falling"
+code = 31
+fraction = 0.2
+expect = "done"
+
+[[case]]
+name = "falling_carry_15_middle"
+weights = "falling"
+code = 15
+between = 0.5
+expect = "done"
+
+[[case]]
+name = "falling_code_47_minus"
+weights = "falling"
+code = 47
+fraction = -0.3
+expect = "done"
+
+[[case]]
+name = "falling_bottom_code_plus"
+weights = "falling"
+code = 0
+fraction = 0.1
+expect = "done"
+
+[[case]]
+name = "carry_31_middle"
+weights = "carry"
+code = 31
+between = 0.5
+expect = "done"
+
+[[case]]
+name = "carry_31_quarter"
+weights = "carry"
+code = 31
+between = 0.25
 expect = "done"
 
 [[case]]
