@@ -3,6 +3,10 @@ ota1 differential DC transfer in its P2 configuration, for the error model
 
 .control
 set num_threads=1
+setplot const
+let fail = 0
+let low = 0
+let high = 0
 alterparam ph=0
 reset
 op
@@ -12,14 +16,13 @@ op
 let o1cm = (v(o1p)+v(o1m))/2 - v(vcm)
 let iota = -i(vdda)
 echo "bias check: O1 CM - VCM = $&o1cm V, ota1 current $&iota A"
-let fail = 0
 if abs(o1cm) > 0.01
   echo "bias check failed: O1 common mode is not within 10 mV of VCM"
-  let fail = 1
+  let const.fail = 1
 end
 if abs(iota/(40/9*10u) - 1) > 0.2
   echo "bias check failed: ota1 current is more than 20 % from the tail mirror"
-  let fail = 1
+  let const.fail = 1
 end
 
 * TRANSFER
@@ -28,8 +31,9 @@ dc vinp -1.5m 1.5m 5u
 let out = v(o1p)-v(o1m)
 let gain = abs(deriv(out)/deriv(v(g1p)-v(g1m)))
 wrdata transfer.txt out gain
-let low = vecmin(out)
-let high = vecmax(out)
+let const.low = vecmin(out)
+let const.high = vecmax(out)
+setplot const
 if fail = 0
   echo "swing_low_v = $&low"
   echo "swing_high_v = $&high"

@@ -140,15 +140,14 @@ def trim_weights(figures):
 
 def block_parameters(header, netlist, run_dir, root, trim=True):
     # One ngspice run at a time: the sign-off run keeps every core busy, and runs started
-    # together here slowed its longest bench by more than they saved. Without trim the
-    # weights keep their defaults, which act only away from the mid code.
-    benches = ['ota1_loop', 'model_ota1_dc', 'ota2_loop', 'noise', 'offset']
-    if trim:
-        benches.append('trim')
-    results = {bench: block_run(bench, header, netlist, run_dir, root) for bench in benches}
+    # together here slowed its longest bench by more than they saved. Each run is read as
+    # soon as it ends, the short ones first, so a failure stops the bench early. Without
+    # trim the weights keep their defaults, which act only away from the mid code.
+    def run(bench):
+        return block_run(bench, header, netlist, run_dir, root)
 
     # OTA1 in its P2 loop: the loop gain sets the leak, the unity-gain point the settling
-    _, text, _ = results['ota1_loop']
+    _, text, _ = run('ota1_loop')
     found = [OTA1_PHASE.match(line) for line in text]
     found = [match for match in found if match]
     if len(found) != 1:
@@ -156,18 +155,18 @@ def block_parameters(header, netlist, run_dir, root, trim=True):
     loop_db, unity_hz = float(found[0].group(1)), float(found[0].group(2))
 
     # OTA1 transfer: gain against output, relative to zero, and the swing
-    folder, _, figures = results['model_ota1_dc']
+    folder, _, figures = run('model_ota1_dc')
     low, high = need(figures, ['swing_low_v', 'swing_high_v'], 'model_ota1_dc')
     droop = ota1_droop(os.path.join(folder, 'transfer.txt'))
 
-    _, text, _ = results['ota2_loop']
+    _, text, _ = run('ota2_loop')
     gains = [OTA2_PHASE.match(line) for line in text]
     gains = [float(match.group(1)) for match in gains if match]
     if len(gains) != 2:
         raise RuntimeError("ota2_loop: no OTA gain for both phases")
     gain2_db = min(gains)
 
-    folder, text, _ = results['noise']
+    folder, text, _ = run('noise')
     noise_uv = noisebench.estimate(folder)['inband_uv']
     current = [OTA1_BIAS.match(line) for line in text]
     current = [match for match in current if match]
@@ -176,12 +175,12 @@ def block_parameters(header, netlist, run_dir, root, trim=True):
     tail_a = float(current[0].group(1))
 
     # Offsets in both modes, and the integrator gain, from one transient
-    _, _, figures = results['offset']
+    _, _, figures = run('offset')
     offset_mv, cal_offset_mv, a1 = need(figures, ['offset_mv', 'cal_offset_mv', 'a1'], 'offset')
 
     weights = Parameters().trim_mv
     if trim:
-        weights = trim_weights(results['trim'][2])
+        weights = trim_weights(run('trim')[2])
 
     loop1 = 10 ** (loop_db / 20)
     return Parameters(
