@@ -9,14 +9,14 @@ input offset of the first integrator before trim, in calibration mode at both in
 * within 40 cycles, which upsets the steps around it. Centring takes an input step, and
 * the bench has two, so the calibration windows come first and normal mode last.
 * CAL_SHORT rises in P2 of that first cycle and the first integrator recovers in
-* calibration mode. The reading still drifts after reset with a time constant of about
-* 7 cycles, so recovery is 24 cycles. Then the windows, 6 steps each: calibration mode at
+* calibration mode. Reset holds O1 and the CMFB lines at their working levels, so 6 cycles
+* of recovery read within 0.01 mV of 24 cycles (tt, nominal). Then the windows, 6 steps each: calibration mode at
 * +0.45 V, at -0.45 V, and normal mode at 0 V. Changes are made in P2, when neither the
 * input nor the VCM switches are on. The step that holds an input change reads wrong, and
 * so do the step that holds a mode change and the next one, while the input pins and the
 * bench's VCM settle within a cycle behind 500 Ohm and 100 Ohm. One more step is skipped
 * after each change for margin.
-.param recovery=24
+.param recovery=6
 .param first={rstcycles+recovery}
 .param ud=0.45 tcalon={rstcycles*tclk+0.75*tclk}
 .param ustep1=-0.9 tstep1={(first+6)*tclk+0.75*tclk}

@@ -4,12 +4,13 @@ signed trim shifts of the first integrator: range, the steps at the major carrie
 
 * SEQUENCE
 * As in the offset bench, the first cycle after reset integrates +0.45 V, so x1 alternates
-* about zero, and the first window follows a recovery of 24 cycles. TRIM then steps through
+* about zero, and the first window follows a recovery of 6 cycles (within 0.003 mV of 24
+* cycles on every step at ss_cold, nominal). TRIM then steps through
 * twelve codes, 4 cycles each. A code is set in P1, when every trim unit's rail sits at
 * VREFN and its far node is being reset, so the step of that cycle already carries the
 * whole shift and no step is skipped. Neighbours are read in adjacent windows, so the
 * reading's slow drift after reset leaves each step almost untouched.
-.param recovery=24
+.param recovery=6
 .param first={rstcycles+recovery}
 .param ud=0.45 ustep1=-0.45 tstep1={rstcycles*tclk+0.75*tclk}
 .param tcodes={(first+4)*tclk+0.25*tclk} tcode={4*tclk}
