@@ -22,6 +22,7 @@ input offset of the first integrator before trim, in calibration mode at both in
 .param ustep1=-0.9 tstep1={(first+6)*tclk+0.75*tclk}
 .param tcaloff={(first+14)*tclk+0.75*tclk} ustep2=-0.45 tstep2={tcaloff}
 .csparam first={first}
+.csparam tstop={(first+23)*tclk}
 
 * A reading needs x1 steps to about a microvolt, 1e-5 of the 0.18 V step, so the relative
 * tolerance is tightened tenfold. With the default tolerance the readings moved by 0.02 to
@@ -31,7 +32,7 @@ input offset of the first integrator before trim, in calibration mode at both in
 
 .control
 set num_threads=1
-tran 2n 50u 0 20n
+tran 2n $&tstop 0 20n
 let x1 = v(o1p)-v(o1m)
 
 * WINDOWS

@@ -17,6 +17,7 @@ signed trim shifts of the first integrator: range, the steps at the major carrie
 .param code1=31 code2=32 code3=33 code4=34 code5=36 code6=40
 .param code7=48 code8=47 code9=15 code10=16 code11=0 code12=63
 .csparam first={first}
+.csparam tstop={(first+48)*tclk}
 .csparam code1={code1} code2={code2} code3={code3} code4={code4} code5={code5} code6={code6}
 .csparam code7={code7} code8={code8} code9={code9} code10={code10} code11={code11} code12={code12}
 
@@ -28,7 +29,7 @@ signed trim shifts of the first integrator: range, the steps at the major carrie
 
 .control
 set num_threads=1
-tran 2n 75u 0 20n
+tran 2n $&tstop 0 20n
 let x1 = v(o1p)-v(o1m)
 
 * INPUT SEEN AT EACH CODE
