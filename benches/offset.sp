@@ -24,8 +24,8 @@ input offset of the first integrator before trim, in calibration mode at both in
 .csparam first={first}
 
 * A reading needs x1 steps to about a microvolt, 1e-5 of the 0.18 V step, so the relative
-* tolerance is tightened tenfold. With the default tolerance the readings moved by 0.02 to
-* 0.4 mV between maximum steps of 2 and 20 ns; with 1e-4 the step can go to 20 ns
+* tolerance is tightened tenfold. At the default tolerance a 20 ns step cap moved the
+* readings by up to 0.2 mV; with 1e-4 it stays within 0.01 mV of a 2 ns cap
 * (doc/notes/bench-steps-offset-trim-dc-model.md).
 .options reltol=1e-4
 

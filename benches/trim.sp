@@ -7,8 +7,8 @@ signed trim shifts of the first integrator: range, the steps at the major carrie
 * about zero, and the first window follows a recovery of 24 cycles. TRIM then steps through
 * twelve codes, 4 cycles each. A code is set in P1, when every trim unit's rail sits at
 * VREFN and its far node is being reset, so the step of that cycle already carries the
-* whole shift and no step is skipped. Neighbours are read in adjacent windows, so the
-* reading's slow drift after reset leaves each step almost untouched.
+* shift, to within 1 % at ff_hot, and no step is skipped. Neighbours are read in adjacent
+* windows, so the reading's slow drift after reset leaves each step almost untouched.
 .param recovery=24
 .param first={rstcycles+recovery}
 .param ud=0.45 ustep1=-0.45 tstep1={rstcycles*tclk+0.75*tclk}
@@ -20,8 +20,8 @@ signed trim shifts of the first integrator: range, the steps at the major carrie
 .csparam code7={code7} code8={code8} code9={code9} code10={code10} code11={code11} code12={code12}
 
 * A reading needs x1 steps to about a microvolt, 1e-5 of the 0.18 V step, so the relative
-* tolerance is tightened tenfold. With the default tolerance the readings moved by 0.02 to
-* 0.4 mV between maximum steps of 2 and 20 ns; with 1e-4 the step can go to 20 ns
+* tolerance is tightened tenfold. At the default tolerance a 20 ns step cap moved the
+* readings by up to 0.2 mV; with 1e-4 it stays within 0.01 mV of a 2 ns cap
 * (doc/notes/bench-steps-offset-trim-dc-model.md).
 .options reltol=1e-4
 
