@@ -159,7 +159,24 @@ The three runs of 145 cycles took 2.1 CPU seconds a cycle before and 1.1 after. 
 the whole-modulator time is the bench's own wall-clock figure, the runs having gone one at
 a time.
 
-DCFINE
+Two changes act at once here, so a third run at tt separated them: the new bench with the
+old 2 ns cap, through a scratch configuration (`signoff sim` at commit ed6aea4; its three
+runs took 1125 CPU seconds, 2.6 s a cycle).
+
+| Input | Before (2 ns, own start-up file) | 2 ns, sign-off start-up file | After (20 ns, sign-off start-up file) |
+|---|---|---|---|
+| minus_half | -0.498779 | -0.498524, bits differ from bit 0 | -0.499491, bits differ from bit 52 |
+| zero | 0.001425 | 0.002799, bits differ from bit 0 | 0.001221, bits differ from bit 64 |
+| plus_half | 0.503002 | 0.501934, bits differ from bit 12 | 0.499695, bits differ from bit 4 |
+
+Each column is compared with the one to its left. The start-up file changes the bits from
+the first cycle, as the start state differs, and the 20 ns cap changes them later on. The
+loop reorders its bits after any small disturbance, and a 100-cycle sinc3 window then
+reads a different density: 0.14 % FS at most for the start-up file, 0.22 % FS for the
+step cap, and 0.33 % FS for both together over the three corners. We take about 0.3 % FS
+as the spread of these densities, against the 1 % FS rows, and the step cap moved them
+within it. The 20 ns cap makes the whole-modulator runs 2.3 times faster at the same
+start-up file.
 
 ## Model bench
 
@@ -179,7 +196,13 @@ DCFINE
 
 The residual now carries the mode gap: the search trims the calibration-mode offset, and
 the normal-mode offset keeps the gap, so residual_mv misses its 0.5 mV row at every corner
-until sc1 is mended. SNDR moved by 0.09 dB or less, and the ss_cold run now has OTA2 at its signed-off bias. The block runs take 5 to 6 minutes a
-corner, against 2.3 minutes before, because the offset and trim decks are longer and run
-at the tighter tolerance. A shorter `recovery`, once the reset holds O1 and the CMFB line,
-is the way to cut them.
+until sc1 is mended. SNDR moved by 0.09 dB or less, and the ss_cold run now has OTA2 at
+its signed-off bias. The block runs take 5 to 6 minutes a corner, against 2.3 minutes
+before, because the offset and trim decks are longer and run at the tighter tolerance. A
+shorter `recovery`, once the reset holds O1 and the CMFB line, is the way to cut them.
+
+A failed bias check now stops the bench at the block run that failed, and the short runs
+go first. With the planted fault bias_cascode_diode_short applied to a copy of commit
+ed6aea4, `signoff sim signoff/olenta.toml model --corner tt` stopped at the bias check of
+ota1_loop (the input pair has less than 0.1 V across it) after 10 CPU seconds, and the
+sndr row was not measured.
