@@ -31,6 +31,7 @@ class Case:
     after: str = ""
     lane: int = 0
     round: int = 0
+    listed_miss: str = ""
 
 
 def placed_offset(parameters, entry):
@@ -63,7 +64,8 @@ def load_cases(path, parameters):
                     expect=entry["expect"], offset_mv=placed_offset(weights[name], entry),
                     parameters=weights[name], weights=name,
                     stuck_edge=entry.get("stuck_edge", NEVER),
-                    stuck_value=entry.get("stuck_value", 0), after=entry.get("after", ""))
+                    stuck_value=entry.get("stuck_value", 0), after=entry.get("after", ""),
+                    listed_miss=entry.get("listed_miss", ""))
         if case.expect not in ("done", "abort") or case.name in lanes:
             raise ValueError(f"case {case.name}: bad expect or repeated name")
         if "between" in entry and not 0 <= case.code < 63:
@@ -150,10 +152,21 @@ def main():
     print(" ".join(COLUMNS))
     for row in rows:
         print(" ".join(value or "-" for value in row))
+    # A listed miss is run and printed, and only an unlisted one counts as a failure
+    listed = {case.name: case.listed_miss for case in cases if case.listed_miss}
     for name in misses:
-        print(f"miss: {name} ({'did not run' if name not in ran else 'failed'})")
+        state = 'did not run' if name not in ran else 'failed'
+        if name in listed:
+            print(f"listed miss: {name} ({state}; {listed[name]})")
+        else:
+            print(f"miss: {name} ({state})")
+    for name in listed:
+        if name not in misses:
+            print(f"listed miss passes now: {name}")
+    failures = [name for name in misses if name not in listed]
     print(f"{len(cases)} cases on {lanes} copies of the logic, {seconds:.0f} s")
-    print(f"failures = {len(misses)}")
+    print(f"listed_misses = {len(misses) - len(failures)}")
+    print(f"failures = {len(failures)}")
     return 0
 
 

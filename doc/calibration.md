@@ -93,8 +93,14 @@ case passes when:
   on a second model built from the same offsets and seed.
 
 The two restart cases run on a copy of the logic once its first search has ended (after
-an abort and after CAL_DONE) and start it again without a reset. The bench took 125 s on
-one core, twin runs included. Every case matched the twin at every edge.
+an abort and after CAL_DONE) and start it again without a reset. The transistors' trim
+weights are not binary, so eleven cases run with other weight sets (tests/cases/cal_cases.toml):
+rising and falling put 10 % between the LSB and the MSB, 2 % a bit, and carry makes the
+step from 31 to 32 0.8 mV, the largest that the trim_step_max row allows. A case may be a
+listed miss, which is run and printed with its reason and is not counted in failures.
+
+The table below is from `python3 -m olenta.calbench` at commit b1511f8 (285 s on one core,
+twin runs included). Every case matched the twin at every edge.
 
 | Case | Offset (mV) | Expected | End edge | Code | Residual (mV) |
 |---|---|---|---|---|---|
@@ -114,6 +120,17 @@ one core, twin runs included. Every case matched the twin at every edge.
 | code_61_minus | -13.095 | done | 230080 | 61 | -0.045 |
 | bottom_code_plus | 14.445 | done | 230080 | 0 | 0.045 |
 | top_code_minus | -13.995 | done | 230080 | 63 | -0.045 |
+| rising_code_32_plus | 0.090 | done | 230080 | 32 | 0.090 |
+| rising_carry_31_middle | 0.504 | done | 230080 | 31 | -0.504 (listed miss) |
+| rising_carry_15_middle | 8.424 | done | 230080 | 15 | -0.360 |
+| rising_code_3_plus | 14.517 | done | 230080 | 3 | 0.045 |
+| rising_top_code_minus | -14.877 | done | 230080 | 63 | -0.045 |
+| falling_carry_31_plus | -0.018 | done | 230080 | 32 | -0.018 |
+| falling_carry_15_middle | 6.426 | done | 230080 | 15 | -0.090 |
+| falling_code_47_minus | -6.579 | done | 230080 | 47 | -0.135 |
+| falling_bottom_code_plus | 13.005 | done | 230080 | 0 | 0.045 |
+| carry_31_middle | 0.400 | done | 230080 | 31 | -0.400 |
+| carry_31_quarter | 0.600 | done | 230080 | 31 | -0.200 |
 | stuck_low_from_reset | 0.000 | abort | 384 | 32 | |
 | stuck_high_from_reset | 0.000 | abort | 384 | 32 | |
 | stuck_high_from_fourth_window | -5.580 | abort | 98880 | 32 | |
@@ -123,6 +140,10 @@ one core, twin runs included. Every case matched the twin at every edge.
 
 cal_stuck_bitstream holds BS at 0 from edge 213697, halfway through the seventh window.
 code_36_half sits exactly between codes 35 and 36, where either is right.
+rising_carry_31_middle is a listed miss: the rising set steps 1.008 mV from 31 to 32, which
+the trim_step_max row already rejects on transistors, so half that step plus the count
+error leaves 0.504 mV against 0.5 mV. With the 0.8 mV carry that the row allows the worst
+residual is 0.400 mV (carry_31_middle).
 
 reset_test samples the outputs 1 ns after every rising edge, 2341 edges in all, in three
 parts: known inputs with a search started, a stuck bitstream that aborts followed by a
@@ -134,4 +155,4 @@ clock and hide it from the outputs.
 The planted fault cal_window_short makes every step one cycle short. Its residuals still
 pass, because a window of 32767 bits decides almost as one of 32768 does. The bench
 catches it through the twin. Every search ends one edge early per step (230073 instead
-of 230080) and TRIM changes early at every step, which fails 20 of the 22 cases.
+of 230080) and TRIM changes early at every step, which failed 20 of the 22 cases that the bench then had.
