@@ -155,18 +155,18 @@ the three layouts.
 olenta/model.py is the second-order loop with the circuit's coefficients, the leak of each
 integrator from its OTA's DC gain, OTA1's gain against output and its swing from a DC
 sweep, the slewing and settling of O1 in P2, the in-band noise as a seeded white sequence
-whose variance comes from the noise bench, the offset before trim and the trim word acting
-through the measured signed bit weights. The model bench (olenta/modelbench.py) runs
-ota1_loop, ota2_loop, noise, an OTA1 DC sweep and a seven-code trim run at its corner
-through the sign-off netlist, then the model on a -6 dBFS 100 Hz sine over 2^18 cycles,
-and olenta.calsearch, the twin of olenta_cal, on 410 to 440 offsets at 1/8 of a trim step
-over the trim range. Alone on one core at tt (`signoff sim signoff/olenta.toml model
---corner tt` at commit 2d35a8b, whose model and search are those of this run) one lane of
-the model took 10.9 s for 264,144 cycles, or 41 s per million cycles, and the search took
-17.8 s for 230,080 cycles of 428 lanes at once, or 0.18 s per million lane-cycles. With
-its block runs one at a time the whole bench took 2 min 40 s alone on one core at ff_hot
-(commit 5285975), and 460 to 500 s a corner inside the CI run, with the other benches
-sharing the cores.
+whose variance comes from the noise bench, the offsets in normal and in calibration mode,
+and the trim word acting through the measured signed bit weights. The model bench
+(olenta/modelbench.py) runs ota1_loop, ota2_loop, noise, an OTA1 DC sweep, the offset deck
+(both modes in one transient) and the trim deck (twelve codes in one transient) at its
+corner through the sign-off header and netlist, under sign-off's own ngspice start-up file,
+and prints no figure when a bias check of any of them fails. It then runs the model on a
+-6 dBFS 100 Hz sine over 2^18 cycles, and olenta.calsearch, the twin of olenta_cal, on about
+410 offsets at 1/8 of a trim step over the trim range. The search sees each offset as the
+calibration short shows it, and the residual is judged on the offset that the input sees
+(doc/notes/model-bench-signoff-settings.md). At ss_cold, alone on one core at commit
+12eb3dc (`signoff sim signoff/olenta.toml model --corner ss_cold`), the block runs took
+286 s, the sine 12 s and the search 20 s.
 
 ## Documents
 
@@ -179,7 +179,7 @@ sharing the cores.
 | doc/crossings.md | the crossing runs outside CI |
 | doc/notes/ | one note a design failure, with its cause and fix |
 
-The notes: doc/notes/clock-delays.md, doc/notes/comparator-latch.md, doc/notes/dc-paths-leakage.md, doc/notes/input-switch-rc.md, doc/notes/int1-common-mode-start.md, doc/notes/int2-reset-and-cmfb.md, doc/notes/layout-trim.md, doc/notes/model-bench-parallel-runs.md, doc/notes/model-trim-first-steps.md, doc/notes/noise-operating-point.md, doc/notes/one-phase-cmc-source.md, doc/notes/ota1-cmfb-level.md, doc/notes/ota1-layout.md, doc/notes/ota1-p1-margin.md, doc/notes/ota1-tail-headroom.md, doc/notes/ota2-loop-measure.md, doc/notes/ota2-mirrors.md, doc/notes/reset-recovery-offset.md, doc/notes/vcmi-level.md.
+The notes: doc/notes/bench-steps-core.md, doc/notes/bench-steps-offset-trim-dc-model.md, doc/notes/calibration-short-offset.md, doc/notes/clock-delays.md, doc/notes/comparator-latch.md, doc/notes/dc-paths-leakage.md, doc/notes/input-switch-rc.md, doc/notes/int1-common-mode-start.md, doc/notes/int2-reset-and-cmfb.md, doc/notes/layout-trim.md, doc/notes/model-bench-parallel-runs.md, doc/notes/model-bench-signoff-settings.md, doc/notes/model-trim-first-steps.md, doc/notes/noise-operating-point.md, doc/notes/one-phase-cmc-source.md, doc/notes/ota1-cmfb-level.md, doc/notes/ota1-layout.md, doc/notes/ota1-p1-margin.md, doc/notes/ota1-tail-headroom.md, doc/notes/ota2-loop-measure.md, doc/notes/ota2-mirrors.md, doc/notes/reset-recovery-offset.md, doc/notes/vcmi-level.md.
 
 ## Tools
 
