@@ -245,8 +245,11 @@ def main():
     try:
         parameters = block_parameters(header, netlist, run_dir, os.getcwd())
     except BiasCheckFailed as error:
-        print(f"model: bias check failed in a block run, no model figure: {error}", file=sys.stderr)
-        return 1
+        # The block runs did simulate, so the failed check is a figure of its own and the
+        # model prints none, which leaves its rows unmeasured.
+        print(f"model: bias check failed in a block run, no model figure: {error}")
+        print("bias_checks_failed = 1")
+        return 0
     except (OSError, ValueError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -268,6 +271,7 @@ def main():
         return 1
     worst = int(np.argmax(residual))
 
+    print("bias_checks_failed = 0")
     print(f"block_seconds = {blocks:.1f}")
     print(f"sine_seconds = {sine:.1f}")
     print(f"search_seconds = {search:.1f}")
