@@ -15,8 +15,10 @@ ss_cold` at commit 0d54f31).
 
 Fix, at commit ec3a2ec: the benches write no .spiceinit, remove a stale one, and stop with
 an error unless SPICE_USERINIT_DIR holds one, so ngspice reads the sign-off file. A failed
-bias check in any block run stops the model and dc benches with a non-zero exit and the
-check's line in the log, and no model figure is printed. model_ota1_dc gained the O1
+bias check in any block run stops the dc bench with a non-zero exit and the check's line
+in the log. The model bench prints the check's line and bias_checks_failed = 1 and no other
+figure (commit fbe6d6a), so its model_bias row fails by value and its sndr and residual
+rows are left unmeasured; the planted fault bias_cascode_diode_short is caught there. model_ota1_dc gained the O1
 common-mode and supply-current checks of the loop and noise benches.
 
 | ss_cold | `signoff sim ... ota2_loop` and `... ota1_loop` | Model bench block run, commit a17bdbc | Model bench block run, commit 0d54f31 |
