@@ -52,7 +52,7 @@ The blocks, their ports and the clock phases are in doc/blocks.md.
 ## Results
 
 All figures come from one run of the test command, `make test`, in a clean clone of
-commit 6b89a7b on 2026-12-23 with an empty HOME (`.ci/run`, 2484 s; report in
+commit fbe6d6a on 2026-12-24 with an empty HOME (`.ci/run`, 1893 s; report in
 build/signoff/olenta/report.json), which ended in SIGNOFF PASS for every configuration.
 ota1, sc1 and trim are drawn, and every bench that holds them simulates their extracted
 netlists (Magic, capacitance only). bias, ota2, sc2, the comparator, clkgen and refsel are
@@ -65,37 +65,45 @@ where the bench changed since, it says so. Corners are tt (1.8 V, 27 C), ss_cold
 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Noise is an
 estimate from .noise, because ngspice has no periodic noise analysis.
 
-| Row | Limit | Worst figure, run of 6b89a7b | Range | Netlist | Schematic, run of bdfacb9 | Bench |
+| Row | Limit | Worst figure, run of fbe6d6a | Range | Netlist | Schematic, run of bdfacb9 | Bench |
 |---|---|---|---|---|---|---|
-| In-band input noise, 10 Hz to 1 kHz | at most 15 uV rms | 8.04 uV rms (ff_hot) | 6.74 to 8.04 | ota1, sc1, trim extracted | 11.06 (estimate counted the P2 kT/C twice) | noise |
-| First-integrator settling to 0.05 % | at most 350 ns | 187.6 ns (ss_cold) | ss_cold only | extracted | 157 | settling |
-| OTA1 phase margin, worse of P1 and P2 | at least 55 deg | 75.6 deg (ss_cold) | 75.6 to 90.8 | extracted | 82.5 (voltage injection only) | ota1_loop |
-| OTA2 phase margin, worse of P1 and P2 | at least 55 deg | 84.5 deg (ff_hot) | 84.5 to 86.7 | schematic | 84.5 | ota2_loop |
-| Input offset before trim, 30 mismatch samples | within 12 mV | 1.58 mV (tt, sample 23) | 1.07 to 1.58 | extracted | 0.66 | offset |
-| Trim range, smaller end | at least 12 mV | 13.60 mV (ff_hot) | 13.60 to 14.53 | extracted | 14.45 | trim |
-| Power at 1.8 V, 27 C | at most 0.72 mW | 0.220 mW (tt) | tt only | extracted | 0.216 | power |
-| OTA1 CMFB recovery | at most 10 us | 4.24 us (ff_hot) | 2.74 to 4.24 | extracted | 4.74 (smaller step) | cmfb1 |
+| In-band input noise, 10 Hz to 1 kHz | at most 15 uV rms | 8.04 uV rms (ff_hot) | 6.75 to 8.04 | ota1, sc1, trim extracted | 11.06 (estimate counted the P2 kT/C twice) | noise |
+| First-integrator settling to 0.05 % | at most 350 ns | 183.0 ns (ss_cold) | ss_cold only | extracted | 157 | settling |
+| OTA1 phase margin, worse of P1 and P2 | at least 55 deg | 75.95 deg (ss_cold) | 75.95 to 90.89 | extracted | 82.5 (voltage injection only) | ota1_loop |
+| OTA2 phase margin, worse of P1 and P2 | at least 55 deg | 84.56 deg (ff_hot) | 84.56 to 86.78 | schematic | 84.5 | ota2_loop |
+| Input offset before trim, 30 mismatch samples | within 12 mV | 0.388 mV (tt, sample 10) | 0.065 to 0.388 | extracted | 0.66 | offset |
+| Trim range, smaller end | at least 12 mV | 13.24 mV (ff_hot) | 13.24 to 14.55 | extracted | 14.45 | trim |
+| Power at 1.8 V, 27 C | at most 0.72 mW | 0.223 mW (tt) | tt only | extracted | 0.216 | power |
+| OTA1 CMFB recovery | at most 10 us | 0.5 us (every corner, the bench's half-cycle resolution) | 0.5 | extracted | 4.74 (smaller step, reset recovery still running) | cmfb1 |
 | OTA2 CMFB recovery | at most 10 us | 0.078 us (ff_hot) | 0.074 to 0.078 | schematic | 0.078 | cmfb2 |
-| Start-up from a supply ramp | at most 50 us | 23.95 us (ss_cold) | 22.95 to 23.95 | extracted | 24.95 | startup |
-| Slow sine amplitude error, whole modulator | at most 1 % FS | 0.047 % FS (tt) | tt only | extracted | 0.037 | sine |
-| DC error at 0 and 0.45 V of either sign, whole modulator | at most 1 % FS | 0.163 % FS (tt) | 0.015 to 0.163 | extracted | 0.112 (150-cycle window) | dc |
-| SNDR, -6 dBFS 100 Hz sine, 1 kHz band | at least 80 dB (stretch 86) | 92.4 dB (ff_hot) | 92.4 to 93.87 | model, extracted blocks | not run | model |
-| Residual offset after calibration, offsets over the trim range | at most 0.5 mV | 0.273 mV (ff_hot) | 0.231 to 0.273 | model, trim steps extracted | not run | model |
-| Model against transistors, DC density at 0 and 0.45 V of either sign | at most 1 % FS | 0.224 % FS (ff_hot) | 0.020 to 0.224 | model and extracted | not run | dc |
-| Calibration bench, cases that fail | 0 | 0 | 22 cases | RTL, Icarus | not run | cal_bench |
+| Start-up from a supply ramp | at most 50 us | 24.95 us (ss_cold) | 22.95 to 24.95 | extracted | 24.95 | startup |
+| Slow sine amplitude error, whole modulator | at most 1 % FS | 0.018 % FS (tt) | tt only | extracted | 0.037 | sine |
+| DC error at 0 and 0.45 V of either sign, whole modulator | at most 1 % FS | 0.117 % FS (ss_cold) | 0.005 to 0.117 | extracted | 0.112 (150-cycle window) | dc |
+| SNDR, -6 dBFS 100 Hz sine, 1 kHz band | at least 80 dB (stretch 86) | 92.33 dB (ff_hot) | 92.33 to 93.73 | model, extracted blocks | not run | model |
+| Residual offset after calibration, offsets over the trim range | at most 0.5 mV | 0.273 mV (ff_hot) | 0.268 to 0.273 | model, search on the calibration-mode offset | not run | model |
+| Model against transistors, DC density at 0 and 0.45 V of either sign | at most 1 % FS | 0.137 % FS (tt) | 0.010 to 0.137 | model and extracted | not run | dc |
+| Calibration bench, cases that fail | 0 | 0 (one listed miss, doc/calibration.md) | 33 cases | RTL, Icarus | not run | cal_bench |
 | Output bits X or Z after reset | 0 | 0 | 2341 samples | RTL, Icarus | not run | reset_test |
 | Route violations, stock OpenROAD flow | 0 | 0 | sky130hd | gates | not run | flow |
 | Setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 385.21 ns (slow) | 385.21 to 395.56 | gates | not run | flow |
 | Hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.17 ns (fast) | 0.17 to 0.67 | gates | not run | flow |
 | Input switch R_on C, 0.45 to 1.35 V (project row) | at most 30 ns | 24.6 ns (ss_cold) | ss_cold only | one switch | 23.2 | ron |
-| t_d at the switch gates (project row) | at least 3 ns | 6.30 ns (ff_hot) | ff_hot only | extracted | 4.43 (at clkgen's outputs) | clkgen |
-| t_no at the switch gates (project row) | at least 5 ns | 7.03 ns (ff_hot) | ff_hot only | extracted | 6.13 (at clkgen's outputs) | clkgen |
+| t_d at the switch gates, both modes (project row) | at least 3 ns | 6.25 ns (ff_hot) | ff_hot only | extracted | 4.43 (at clkgen's outputs) | clkgen |
+| t_no at the switch gates, both modes (project row) | at least 5 ns | 6.91 ns (ff_hot) | ff_hot only | extracted | 6.13 (at clkgen's outputs) | clkgen |
 | Comparator decision at 1 mV (project row) | at most 10 ns | 2.49 ns (ss_cold) | 0.92 to 2.49 | schematic | 2.45 | comparator |
 | Overlap of VREFP and VREFN selects (project row) | 0 ns | 0 ns | 0 at every corner | schematic | 0 | refsel |
 | BS bits latched wrong, reset included (project row) | 0 | 0 | 0 at every corner | schematic | 0 | refsel |
-| Trim step from code 32 to 33, signed (project row) | at least 0.1 mV | 0.432 mV (tt) | 0.432 to 0.476 | extracted | 0.489 (six-step measure) | trim |
-| Smallest trim step at the carries, 30 samples (project row) | at least 0.1 mV | 0.361 mV (sample 1) | 0.361 to 0.462 | extracted | not run | trim |
-| Largest trim step at the carries, 30 samples (project row) | at most 0.8 mV | 0.524 mV (sample 16) | 0.447 to 0.524 | extracted | not run | trim |
+| Trim step from code 32 to 33, signed (project row) | at least 0.1 mV | 0.428 mV (ff_hot) | 0.428 to 0.467 | extracted | 0.489 (six-step measure) | trim |
+| Smallest trim step at the carries, 30 samples (project row) | at least 0.1 mV | 0.421 mV (sample 5) | 0.421 to 0.446 | extracted | not run | trim |
+| Largest trim step at the carries, 30 samples (project row) | at most 0.8 mV | 0.464 mV (sample 23) | 0.447 to 0.464 | extracted | not run | trim |
+| Offset in normal mode less offset in calibration mode (project row) | at most 0.1 mV | 0.0078 mV (ff_hot) | 0.0048 to 0.0078 | extracted | not run | offset |
+| The same, 30 mismatch samples (project row) | at most 0.1 mV | 0.023 mV (sample 10) | 0.0004 to 0.023 | extracted | not run | offset |
+| Calibration-mode offset at +0.45 V less at -0.45 V (project row) | at most 0.05 mV | 0.0043 mV (ff_hot) | 0.0014 to 0.0043 | extracted | not run | offset |
+| The same, 30 mismatch samples (project row) | at most 0.05 mV | 0.0074 mV (sample 25) | 0.0001 to 0.0074 | extracted | not run | offset |
+| O1 common mode at the first P1 after a three-cycle reset (project row) | within 20 mV of VCM | 7.44 mV (ss_cold) | 0.71 to 7.44 | extracted | not run | reset |
+| x1 at the first P1 after a three-cycle reset (project row) | at most 5 mV | 0.022 mV (tt) | 0.003 to 0.022 | extracted | not run | reset |
+| DC error at +0.45 V after 20 cycles of calibration short, no reset (project row) | at most 1 % FS | 0.076 % FS (tt) | tt only | extracted | not run | mode_change |
+| Bias checks failed in the model bench's block runs (project row) | 0 | 0 | 0 at every corner | extracted | not run | model |
 
 The drawn blocks have their own configurations, each with DRC (the kit's KLayout deck and
 Magic), LVS (Magic and Netgen) and one row on the extracted block, all SIGNOFF PASS in
@@ -103,8 +111,8 @@ the same run:
 
 | Block | Size | Area | Row | tt | ss_cold | ff_hot | Picture |
 |---|---|---|---|---|---|---|---|
-| ota1 | 58.4 x 113.1 um | 6,607 um2 | open-loop DC gain, at least 60 dB | 66.1 dB | 65.7 dB | 65.5 dB | doc/plots/layout_ota1.png |
-| sc1 | 237.8 x 248.1 um | 59,001 um2 | Cs1/Ci1 within 1 % of 0.2 | 0.19976 | 0.19979 | 0.19972 | doc/plots/layout_sc1.png |
+| ota1 | 58.4 x 120.6 um | 7,041 um2 | open-loop DC gain, at least 60 dB | 66.0 dB | 65.6 dB | 65.5 dB | doc/plots/layout_ota1.png |
+| sc1 | 237.8 x 248.1 um | 59,001 um2 | Cs1/Ci1 within 1 % of 0.2 | 0.19968 | 0.19972 | 0.19964 | doc/plots/layout_sc1.png |
 | trim | 123.9 x 94.8 um | 11,749 um2 | MSB-to-LSB charge within 1 % of 32 | 32.03 | 32.03 | 32.04 | doc/plots/layout_trim.png |
 
 - ota1 has its lvt input pair as a common centroid over two rows (ABBA over BAAB) with
@@ -114,7 +122,10 @@ the same run:
 - sc1 has the Cs1, Ci1 and C_DS units of both sides in one 8 x 7 array, interdigitated
   about its centre, in a ring of dummy units, with S1 and G1 of both sides side by side
   down the centre. C_DS keeps its bottom plate on S1, where it adds about 0.2 % to the
-  summing node, because on G1 it would attenuate the OTA input by about 1 %.
+  summing node, because on G1 it would attenuate the OTA input by about 1 %. Every gate
+  of the shared enable logic (ENI, ENIB, ENC, ENCB) is drawn as two halves mirrored about
+  the centre, either side of a gap under the summing-node risers, so the input and the
+  calibration short see the same offset (doc/notes/calibration-short-offset.md).
 - trim has the units of both arrays interleaved in a 16 x 8 array so that bits 1 to 5
   have their centroids at the centre, with a ring of dummies, the bridge capacitors under
   the S1 ports, and bottom-plate wires shielded from XP and XM (doc/notes/layout-trim.md).
@@ -125,7 +136,7 @@ signoff applies to a copy:
 | Fault | Slip | Caught by |
 |---|---|---|
 | clkgen_load_on_phase | a clkgen delay load hung on P2D instead of its slow node | clk_t_no |
-| bias_cascode_diode_short | the NMOS cascode diode of bias drawn at l = 1 instead of 4, which leaves ota1 with about 40 dB over +-0.16 V | sndr, through the model |
+| bias_cascode_diode_short | the NMOS cascode diode of bias drawn at l = 1 instead of 4, which leaves the ota1 input pair with about 50 mV | model_bias: the model bench's OTA1 loop run fails its bias check, so the model prints no figure |
 | ota1_narrow_fingers | ota1 drawn with 5 um tail and load fingers, which LVS accepts but which move the O1 common mode | ota1_gain in signoff/ota1.toml |
 | cal_window_short | every step of olenta_cal one cycle short, so each window counts 32767 bits | cal_bench, through the Python twin |
 
@@ -142,13 +153,15 @@ working levels (commit 0a9c283) the same bench reads 126.1 ns there (`signoff si
 signoff/crossings/olenta_crossings.toml settling --corner ff_cold` at commit 7a5514d), and
 the reset bench was run at each crossing on its own (doc/crossings.md).
 
-Every row of the specification is met. signoff/pending holds only the CI wall time, which missed the 30-minute aim in the run above. The stretch goal of
-86 dB SNDR in the model is met too.
+Every row of the specification is met, and so is every project row. signoff/pending holds
+only the CI wall time: the run above took 1893 s against the 30-minute aim and the 20-minute
+target (see "Simulation time"). The stretch goal of 86 dB SNDR in the model is met too.
 
 The datasheet's curves are in doc/plots/ and are remade by `make plots`, each naming its
 run: R_on of the input switch at ss_cold, the model's output spectrum at ff_hot, the DC
 transfer on transistors against the model at tt, the first integrator's noise density, and
-the three layouts.
+the three layouts. The layouts and the R_on plot were remade at commit 4aa8038, the others
+at the commits that their titles name.
 
 ## Model
 
@@ -199,8 +212,8 @@ signoff/pending, and the run then ends in SIGNOFF OPEN.
 | Command | What it does |
 |---|---|
 | `make setup` | installs the Python packages from requirements.txt |
-| `make demo` | the main job: builds the drawn blocks and runs the whole modulator converting a -6 dBFS sine at typical, printing its amplitude error (an estimate of about 13 minutes from 304 cycles at the 2.5 s a cycle measured alone at e39605e, not timed as a whole) |
-| `make test` | the tests: unit tests, layout build, `signoff run` on every configuration in signoff/ and signoff/pending (2484 s in the CI run above) |
+| `make demo` | the main job: builds the drawn blocks and runs the whole modulator converting a -6 dBFS sine at typical, printing its amplitude error (about 6 minutes: the sine bench took 377 s of CPU alone at commit 948780e) |
+| `make test` | the tests: unit tests, layout build, `signoff run` on every configuration in signoff/ and signoff/pending (1893 s in the CI run above) |
 | `make layout` | builds build/layout/CELL.mag and CELL.gds from the Magic scripts in layout/ |
 | `make plots` | remakes the datasheet curves in doc/plots/ (9 min 6 s on 8 cores at commit 2020df6) |
 | `make crossings` | runs each block's shortest bench at the crossings, outside CI, and writes doc/crossings.md |
@@ -214,11 +227,13 @@ signoff/olenta.toml power --corner tt`, with and without `--schematic`, at commi
 e39605e, the two runs side by side on their own cores). Inside the sign-off run above
 the dc bench ran at 5.4 to 5.7 s per cycle, three runs at once with the other benches.
 
-The whole CI run took 2484 s, of which the spec check took 1902 s and the planted faults
-498 s, so it missed the 30-minute aim. The run of commit 5285975 on the same machine earlier
-that day, with the same benches except that the dc bench then also ran the six trim codes,
-took 1681 s (spec check 1320 s, faults 308 s) for 179 minutes of CPU time, against 259
-minutes for the same kind of work in the run of 6b89a7b, so the machine itself ran slower
-during that run. The longest single bench is sine at tt (304 cycles), which sets the
-critical path, and the dc and trim benches and the model bench's block runs take most of
-the CPU.
+The whole CI run of fbe6d6a took 1893 s, of which the spec check took 1554 s and the
+planted faults 251 s. Every transient now sets its own maximum step
+(doc/notes/bench-steps-core.md, doc/notes/bench-steps-offset-trim-dc-model.md), and the
+offset and trim samples step through their modes and codes in one transient each. The spec
+check is bound by CPU, not by its longest run: its runs added up to 201 minutes of CPU
+(from the run folders' times, counting a dc command once although it runs three
+transients at once) on 8 cores. The 33 trim runs took 84 of those minutes and the 33 offset
+runs 44, both at reltol 1e-4, which their readings of a few microvolts need; dc took 20,
+the model bench 20 and the sine bench 9. The run of 6b89a7b took 2484 s with 259 minutes of
+CPU.
