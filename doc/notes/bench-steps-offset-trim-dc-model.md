@@ -206,3 +206,28 @@ go first. With the planted fault bias_cascode_diode_short applied to a copy of c
 ed6aea4, `signoff sim signoff/olenta.toml model --corner tt` stopped at the bias check of
 ota1_loop (the input pair has less than 0.1 V across it) after 10 CPU seconds, and the
 sndr row was not measured.
+
+## Recovery after the mended reset
+
+Once reset held O1 and the CMFB lines at their working levels, both decks were cut from 24
+to 6 cycles of recovery (commit a4af013). The change was checked on the merged tree of
+commit 1006b4b with `signoff sim ... --samples 0`, once with each recovery:
+
+| Figure | Corner | 24 cycles | 6 cycles |
+|---|---|---|---|
+| offset_mv | tt | 0.2135 | 0.2205 |
+| cal_offset_mv | tt | 0.2230 | 0.2260 |
+| mode_gap_mv | tt | 0.0096 | 0.0055 |
+| isolation_mv | tt | 0.0026 | 0.0014 |
+| step_mv | ss_cold | 0.4675 | 0.4672 |
+| step_15_mv | ss_cold | 0.4714 | 0.4728 |
+| step_31_mv | ss_cold | 0.4667 | 0.4636 |
+| step_47_mv | ss_cold | 0.4737 | 0.4764 |
+| range_mv | ss_cold | 14.549 | 14.551 |
+
+Every figure moved by less than its spread above. The decks also stop at their last window
+(commit 12eb3dc), so an offset run is 32 cycles and a trim run 57. In the CI run of commit
+fbe6d6a the 33 offset runs took 44 CPU minutes and the 33 trim runs 84, and the model
+bench 390 s at tt, of which 286 s were block runs at ss_cold alone (README, "Model").
+The bias fault now ends the model bench with bias_checks_failed = 1 and no other figure,
+which its model_bias row catches.
