@@ -227,7 +227,8 @@ commit 1006b4b with `signoff sim ... --samples 0`, once with each recovery:
 
 Every figure moved by less than its spread above. The decks also stop at their last window
 (commit 12eb3dc), so an offset run is 32 cycles and a trim run 57. In the CI run of commit
-fbe6d6a the 33 offset runs took 44 CPU minutes and the 33 trim runs 84, and the model
-bench 390 s at tt, of which 286 s were block runs at ss_cold alone (README, "Model").
+fbe6d6a the 33 offset runs took 44 CPU minutes and the 33 trim runs 84. The model bench
+took 324 s alone at ss_cold at commit 12eb3dc, of which 286 s were block runs (README,
+"Model").
 The bias fault now ends the model bench with bias_checks_failed = 1 and no other figure,
 which its model_bias row catches.
