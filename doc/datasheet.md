@@ -92,8 +92,8 @@ analysis.
 | OTA1 CMFB recovery from a common-mode step | at most 10 us | 0.5 us (the bench's resolution) | every corner | extracted |
 | OTA2 CMFB recovery from a common-mode step | at most 10 us | 0.078 us | ff_hot | schematic |
 | Start-up from a supply ramp | at most 50 us | 24.95 us | ss_cold | extracted |
-| O1 common mode at the first P1 after a three-cycle reset | within 20 mV of VCM | 7.44 mV | ss_cold | extracted |
-| x1 at the first P1 after a three-cycle reset | at most 5 mV | 0.022 mV | tt | extracted |
+| O1 common mode at the first P1 after a three-cycle reset from full integrators | within 20 mV of VCM | 7.81 mV | ss_cold | extracted, `signoff sim` at commit 45e23dd |
+| x1 at the first P1 after a three-cycle reset from full integrators | at most 5 mV | 0.023 mV | tt | extracted, `signoff sim` at commit 45e23dd |
 | Slow sine amplitude error, whole modulator | at most 1 % FS | 0.018 % FS | tt | extracted |
 | DC error at 0 and +-0.45 V, whole modulator | at most 1 % FS | 0.117 % FS | ss_cold | extracted |
 | DC error at +0.45 V after 20 cycles of calibration short, no reset | at most 1 % FS | 0.076 % FS | tt | extracted |
