@@ -33,6 +33,19 @@ whole modulator at +0.45 V through 20 cycles of calibration short, without a res
 set num_threads=1
 * The step is capped at 10 ns (doc/notes/bench-steps-core.md).
 tran 2n 130u 0 10n
-wrdata bs.txt v(bs)
+
+* The bits are written only if the short took the Cs1 bottom plates: ENC switching and ENI
+* held low while CAL_SHORT is high, and ENI switching again after it falls.
+let enc_short = -1
+let eni_short = 1e30
+let eni_after = -1
+meas tran enc_short max v(xcore.xi1.xsc.enc) from=10u to=26u
+meas tran eni_short max v(xcore.xi1.xsc.eni) from=10u to=26u
+meas tran eni_after max v(xcore.xi1.xsc.eni) from=30u to=34u
+if (enc_short > vdd/2) & (eni_short < vdd/2) & (eni_after > vdd/2)
+  wrdata bs.txt v(bs)
+else
+  echo "the calibration short did not take the input switches: no bits written"
+end
 .endc
 .end
