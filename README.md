@@ -154,8 +154,9 @@ signoff/crossings/olenta_crossings.toml settling --corner ff_cold` at commit 7a5
 the reset bench was run at each crossing on its own (doc/crossings.md).
 
 Every row of the specification is met, and so is every project row. signoff/pending holds
-only the CI wall time: the run above took 1893 s against the 30-minute aim and the 20-minute
-target (see "Simulation time"). The stretch goal of 86 dB SNDR in the model is met too.
+the CI wall time, since the run above took 1893 s against the 30-minute aim and the 20-minute
+target (see "Simulation time"), and the calibration bench's one listed miss
+(doc/calibration.md). The stretch goal of 86 dB SNDR in the model is met too.
 
 The datasheet's curves are in doc/plots/ and are remade by `make plots`, each naming its
 run: R_on of the input switch at ss_cold, the model's output spectrum at ff_hot, the DC
