@@ -10,25 +10,26 @@ input offset of the first integrator before trim, in calibration mode at both in
 * the bench has two, so the calibration windows come first and normal mode last.
 * CAL_SHORT rises in P2 of that first cycle and the first integrator recovers in
 * calibration mode. Reset holds O1 and the CMFB lines at their working levels, so 6 cycles
-* of recovery read within 0.01 mV of 24 cycles (tt, nominal). Then the windows, 6 steps each: calibration mode at
-* +0.45 V, at -0.45 V, and normal mode at 0 V. Changes are made in P2, when neither the
-* input nor the VCM switches are on. The step that holds an input change reads wrong, and
-* so do the step that holds a mode change and the next one, while the input pins and the
-* bench's VCM settle within a cycle behind 500 Ohm and 100 Ohm. One more step is skipped
-* after each change for margin.
+* of recovery read within 0.01 mV of 24 cycles (tt, nominal). Then the windows, 2 steps
+* each: calibration mode at +0.45 V, at -0.45 V, and normal mode at 0 V. Changes are made
+* in P2, when neither the input nor the VCM switches are on. The step that holds an input
+* change reads wrong, and so do the step that holds a mode change and the next one, while
+* the input pins and the bench's VCM settle within a cycle behind 500 Ohm and 100 Ohm. One
+* more step is skipped after each change for margin.
 .param recovery=6
 .param first={rstcycles+recovery}
 .param ud=0.45 tcalon={rstcycles*tclk+0.75*tclk}
-.param ustep1=-0.9 tstep1={(first+6)*tclk+0.75*tclk}
-.param tcaloff={(first+14)*tclk+0.75*tclk} ustep2=-0.45 tstep2={tcaloff}
+.param ustep1=-0.9 tstep1={(first+2)*tclk+0.75*tclk}
+.param tcaloff={(first+6)*tclk+0.75*tclk} ustep2=-0.45 tstep2={tcaloff}
 .csparam first={first}
-.csparam tstop={(first+23)*tclk}
+.csparam tstop={(first+11)*tclk}
 
 * A reading needs x1 steps to about a microvolt, 1e-5 of the 0.18 V step, so the relative
 * tolerance is tightened tenfold. At the default tolerance a 20 ns step cap moved the
 * readings by up to 0.2 mV; with 1e-4 it stays within 0.01 mV of a 2 ns cap
-* (doc/notes/bench-steps-offset-trim-dc-model.md).
-.options reltol=1e-4
+* (doc/notes/bench-steps-offset-trim-dc-model.md). KLU takes about 16 % less CPU time, and
+* two steps a window read within 0.003 mV of six (doc/notes/ci-cpu-budget.md).
+.options reltol=1e-4 klu
 
 .control
 set num_threads=1
@@ -40,25 +41,25 @@ let x1 = v(o1p)-v(o1m)
 * A failed measure keeps its sentinel, and then no figure is printed.
 let starts = vector(3)
 let starts[0] = first
-let starts[1] = first + 8
-let starts[2] = first + 17
+let starts[1] = first + 4
+let starts[2] = first + 9
 let readings = vector(3)
 let gains = vector(3)
 let lost = 0
-let sign = vector(6)
+let sign = vector(2)
 let sign = 1 - 2*(sign - 2*floor(sign/2))
 let w = 0
 while w < 3
-  let samples = vector(7)
+  let samples = vector(3)
   let k = 0
-  while k < 7
+  while k < 3
     let t = (starts[w] - 1 + k)*1u + 0.99u
     let xk = -1e30
     meas tran xk find x1 at=$&t
     let samples[k] = xk
     let k = k + 1
   end
-  let steps = samples[1,6] - samples[0,5]
+  let steps = samples[1,2] - samples[0,1]
   let readings[w] = 1000*0.9*mean(steps)/abs(mean(steps*sign))
   let gains[w] = abs(mean(steps*sign))/0.9
   if vecmin(samples) < -1e29
