@@ -13,13 +13,14 @@ from olenta.modelbench import SEED, BiasCheckFailed, block_parameters, signoff_i
 FULL_SCALE = 0.9
 FS = 1e6
 RESET_CYCLES = 3
-SKIP = 40
+SKIP = 20
 LENGTH = 100
 INPUTS = {'minus_half': -0.45, 'zero': 0.0, 'plus_half': 0.45}
-RUNS_AT_ONCE = len(INPUTS)
+RUNS_AT_ONCE = min(len(INPUTS), os.cpu_count() or 1)
 
-# The step is capped at 20 ns, not at the 2 ns print step: the same bits and densities as
-# with a 2 ns cap at every corner (doc/notes/bench-steps-offset-trim-dc-model.md).
+# The step is capped at 20 ns, not at the 2 ns print step, and the KLU solver is used: the
+# densities move within their spread (doc/notes/bench-steps-offset-trim-dc-model.md,
+# doc/notes/ci-cpu-budget.md).
 DECK = """whole modulator at a DC input of {u} V
 .include {header}
 .include {netlist}
@@ -28,6 +29,7 @@ DECK = """whole modulator at a DC input of {u} V
 .include {root}/circuits/olenta_core.sp
 .include {root}/benches/core_rig.sp
 .param ud={u} rstcycles={reset}
+.options klu
 .control
 set num_threads=1
 tran 2n {stop}u 0 20n

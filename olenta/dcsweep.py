@@ -35,7 +35,7 @@ def main():
         rows.append((inputs[name], density(bits, dcbench.SKIP, dcbench.LENGTH)))
     np.savetxt(os.path.join(run_dir, 'transistors.txt'), rows, header='input_v density')
 
-    parameters, _ = block_parameters(header, netlist, os.path.join(run_dir, 'model'), os.getcwd())
+    parameters = block_parameters(header, netlist, os.path.join(run_dir, 'model'), os.getcwd())
     rows = []
     for u in MODEL_INPUTS:
         modulator = Modulator(parameters, parameters.offset_mv, seed=SEED)
