@@ -29,6 +29,9 @@ whole modulator at +0.45 V through 20 cycles of calibration short, without a res
 * only through the slope of the sinc3 weights there, a few parts in 1e5 a cycle. The window
 * is one whole sinc3 response, so it needs no fill time of its own.
 
+* KLU solves the matrix in about 16 % less CPU time (doc/notes/ci-cpu-budget.md)
+.options klu
+
 .control
 set num_threads=1
 * The step is capped at 10 ns (doc/notes/bench-steps-core.md).

@@ -14,6 +14,9 @@ whole-modulator power at a zero input, mean over 20 cycles of conversion
 .include benches/core_rig.sp
 .param ud=0 rstcycles=3
 
+* KLU solves the matrix in about 16 % less CPU time (doc/notes/ci-cpu-budget.md)
+.options klu
+
 .control
 set num_threads=1
 * The step is capped at 10 ns (doc/notes/bench-steps-core.md).

@@ -14,6 +14,9 @@ whole modulator converting a -6 dBFS sine at fs/256
 .include benches/core_rig.sp
 .param amp=0.45 fin=3906.25 rstcycles=3
 
+* KLU solves the matrix in about 16 % less CPU time (doc/notes/ci-cpu-budget.md)
+.options klu
+
 .control
 set num_threads=1
 * The step is capped at 10 ns (doc/notes/bench-steps-core.md).

@@ -14,6 +14,9 @@ start-up from a supply ramp with every capacitor uncharged
 .include benches/core_rig.sp
 .param ud=0 rstcycles=20 start=0 tramp=10u
 
+* KLU solves the matrix in about 16 % less CPU time (doc/notes/ci-cpu-budget.md)
+.options klu
+
 .control
 set num_threads=1
 * The step is capped at 10 ns (doc/notes/bench-steps-core.md).
