@@ -6,15 +6,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# The README's test command: unit tests, every sign-off configuration, then what is open
-test: setup unit layout signoff
+# The README's test command: unit tests beside the layout build and every sign-off
+# configuration, then what is open
+test: setup
+	@$(MAKE) --no-print-directory -j2 unit signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -14,15 +14,16 @@ input offset of the first integrator before trim, in calibration mode at both in
 * each: calibration mode at +0.45 V, at -0.45 V, and normal mode at 0 V. Changes are made
 * in P2, when neither the input nor the VCM switches are on. The step that holds an input
 * change reads wrong, and so do the step that holds a mode change and the next one, while
-* the input pins and the bench's VCM settle within a cycle behind 500 Ohm and 100 Ohm. One
-* more step is skipped after each change for margin.
+* the input pins and the bench's VCM settle within a cycle behind 500 Ohm and 100 Ohm.
+* Those steps alone are skipped: a further step after each change moved no reading by more
+* than 0.0015 mV.
 .param recovery=6
 .param first={rstcycles+recovery}
 .param ud=0.45 tcalon={rstcycles*tclk+0.75*tclk}
 .param ustep1=-0.9 tstep1={(first+2)*tclk+0.75*tclk}
-.param tcaloff={(first+6)*tclk+0.75*tclk} ustep2=-0.45 tstep2={tcaloff}
+.param tcaloff={(first+5)*tclk+0.75*tclk} ustep2=-0.45 tstep2={tcaloff}
 .csparam first={first}
-.csparam tstop={(first+11)*tclk}
+.csparam tstop={(first+9)*tclk}
 
 * A reading needs x1 steps to about a microvolt, 1e-5 of the 0.18 V step, so the relative
 * tolerance is tightened tenfold. At the default tolerance a 20 ns step cap moved the
@@ -41,8 +42,8 @@ let x1 = v(o1p)-v(o1m)
 * A failed measure keeps its sentinel, and then no figure is printed.
 let starts = vector(3)
 let starts[0] = first
-let starts[1] = first + 4
-let starts[2] = first + 9
+let starts[1] = first + 3
+let starts[2] = first + 7
 let readings = vector(3)
 let gains = vector(3)
 let lost = 0
