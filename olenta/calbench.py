@@ -7,12 +7,17 @@ import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from olenta.calsearch import TOTAL_CYCLES
+
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl" / "olenta_cal.sv", ROOT / "rtl" / "tb" / "cal_lanes.sv"]
+SOURCES = [ROOT / "rtl" / "olenta_cal.sv", ROOT / "rtl" / "tb" / "cal_lanes.sv",
+           ROOT / "rtl" / "tb" / "cal_feed.sv"]
 TESTS = ROOT / "rtl" / "tb"
 CASE_FILE = ROOT / "tests" / "cases" / "cal_cases.toml"
 SIMULATOR_SEED = 1
 NEVER = 1 << 40
+HOLD_CYCLES = 32
+LAST_EDGE = TOTAL_CYCLES + HOLD_CYCLES  # the last edge whose bit a search can sample
 COLUMNS = ["case", "weights", "expected", "outcome", "end_edge", "trim", "offset_mv", "residual_mv",
            "twin_outcome", "twin_end_edge", "twin_mismatches", "result"]
 
@@ -103,7 +108,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     results_xml = folder / "results.xml"
     results_csv = folder / "cal_results.csv"
-    for stale in (results_xml, results_csv):
+    feed_files = {name: folder / f"cal_{name}.txt" for name in ("bits", "plan", "log")}
+    for stale in (results_xml, results_csv, *feed_files.values()):
         stale.unlink(missing_ok=True)
     _, cases = load_cases(CASE_FILE, Parameters())
     lanes = sum(1 for case in cases if case.round == 0)
@@ -117,11 +123,13 @@ def main():
     start = time.perf_counter()
     runner = get_runner("icarus")
     try:
-        runner.build(sources=SOURCES, hdl_toplevel="cal_lanes", build_dir=folder / "sim_build",
-                     parameters={"LANES": lanes}, timescale=("1ns", "1ps"), always=True)
-        runner.test(test_module="cal_bench", hdl_toplevel="cal_lanes", test_dir=folder,
+        runner.build(sources=SOURCES, hdl_toplevel="cal_feed", build_dir=folder / "sim_build",
+                     parameters={"LANES": lanes, "EDGES": LAST_EDGE}, timescale=("1ns", "1ps"),
+                     always=True)
+        runner.test(test_module="cal_bench", hdl_toplevel="cal_feed", test_dir=folder,
                     build_dir=folder / "sim_build", results_xml=str(results_xml),
                     seed=SIMULATOR_SEED,
+                    plusargs=[f"+{name}={path}" for name, path in feed_files.items()],
                     extra_env={"OLENTA_CAL_CASES": str(CASE_FILE),
                                "OLENTA_CAL_RESULTS": str(results_csv)})
     except (SystemExit, Exception) as error:

@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from functools import partial
 
 import numpy as np
 
@@ -46,19 +47,34 @@ class Modulator:
         self.sigma = parameters.noise_uv * 1e-6 * np.sqrt(OSR)
         self.shifts = 1e-3 * parameters.shift_mv(np.arange(64))
 
+        # Step constants are 0-d arrays, which numpy applies faster than Python floats
+        term = partial(np.array, dtype=float)
+
         # Finite-gain SC integrator: pole and gain of Cs / Ci against OTA gain A
         a2, b2 = parameters.a2, parameters.b2
-        self.pole2 = (1 + 1 / parameters.gain2) / (1 + (1 + a2 + b2) / parameters.gain2)
-        self.gain2 = 1 / (1 + (1 + a2 + b2) / parameters.gain2)
+        self.pole2 = term((1 + 1 / parameters.gain2) / (1 + (1 + a2 + b2) / parameters.gain2))
+        self.gain2 = term(1 / (1 + (1 + a2 + b2) / parameters.gain2))
 
         # Settling error kept on Ci1: the share of S1 charge that Cs1 holds when P2 opens
-        self.loss1 = parameters.a1 / (1 + parameters.a1)
-        self.tau = parameters.tau1_ns * 1e-9
-        self.slew = parameters.slew1_v_us * 1e6
-        self.settle = parameters.settle1_ns * 1e-9
+        self.loss1 = term(parameters.a1 / (1 + parameters.a1))
+        self.tau = term(parameters.tau1_ns * 1e-9)
+        self.slew = term(parameters.slew1_v_us * 1e6)
+        self.settle = term(parameters.settle1_ns * 1e-9)
         self.low, self.high = parameters.swing1_v
         self.droop_v = np.asarray(parameters.droop1[0], dtype=float)
         self.droop = np.asarray(parameters.droop1[1], dtype=float)
+
+        # Step terms worked out once
+        self.a1, self.a2, self.vref = term(parameters.a1), term(a2), term(VREF)
+        self.kept = term(1 - np.exp(-self.settle / self.tau))
+        self.slew_reach = term(self.slew * self.tau)
+        self.slew_most = term(self.slew * self.settle)
+        self.feedback2 = term(b2 * VREF)
+        self.flat_gain = None
+        if self.droop_v.size == 1:
+            # np.interp gives the one droop value for every heading
+            gain = np.maximum(parameters.gain1 * self.droop[0], 1.0)
+            self.flat_gain = (term(1 + 1 / gain), term(1 + (1 + parameters.a1) / gain))
 
         self.reset()
 
@@ -72,27 +88,34 @@ class Modulator:
         # switched-capacitor sigma-delta modulators", IEEE TCAS-I, 2003.
         step = np.abs(target)
         sign = np.sign(target)
-        linear = step * (1 - np.exp(-self.settle / self.tau))
+        linear = step * self.kept
         slew_time = step / self.slew - self.tau
-        tail = step - self.slew * self.tau * np.exp(-(self.settle - slew_time) / self.tau)
-        slewing = np.where(slew_time >= self.settle, self.slew * self.settle, tail)
-        return sign * np.where(step <= self.slew * self.tau, linear, slewing)
+        tail = step - self.slew_reach * np.exp((slew_time - self.settle) / self.tau)
+        slewing = np.where(slew_time >= self.settle, self.slew_most, tail)
+        return sign * np.where(step <= self.slew_reach, linear, slewing)
 
     def step(self, u_v, trim=MID_CODE):
         vin = u_v + self.offsets + self.shifts[trim]
-        vin = vin + self.sigma * self.random.standard_normal(self.lanes)
+        return self.advance(vin + self.sigma * self.random.standard_normal(self.lanes))
+
+    def advance(self, vin):
+        # One clock from the input of the first integrator, noise included
         y = np.where(self.x2 >= 0, 1, -1)
 
         # P2: first integrator, with the OTA gain taken where the output is heading
-        charge = self.p.a1 * (vin - y * VREF)
-        heading = np.clip(self.q1 + charge, self.low, self.high)
-        gain = np.maximum(self.p.gain1 * np.interp(heading, self.droop_v, self.droop), 1.0)
-        self.q1 = ((1 + 1 / gain) * self.q1 + charge) / (1 + (1 + self.p.a1) / gain)
+        charge = self.a1 * (vin - y * self.vref)
+        if self.flat_gain is None:
+            heading = np.clip(self.q1 + charge, self.low, self.high)
+            gain = np.maximum(self.p.gain1 * np.interp(heading, self.droop_v, self.droop), 1.0)
+            self.q1 = ((1 + 1 / gain) * self.q1 + charge) / (1 + (1 + self.p.a1) / gain)
+        else:
+            pole, scale = self.flat_gain
+            self.q1 = (pole * self.q1 + charge) / scale
         o1 = np.clip(self.settle_o1(self.q1), self.low, self.high)
         self.q1 = self.q1 - self.loss1 * (self.q1 - o1)
 
         # next P1: second integrator
-        self.x2 = self.pole2 * self.x2 + self.gain2 * (self.p.a2 * o1 - self.p.b2 * y * VREF)
+        self.x2 = self.pole2 * self.x2 + self.gain2 * (self.a2 * o1 - y * self.feedback2)
         return y
 
     def run(self, u_v, trim=MID_CODE):

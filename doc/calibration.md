@@ -46,6 +46,13 @@ value sampled at edge n was made while TRIM held the code set at edge n - 1. Ste
 | Decision of step k, next code set | T_k + 32832, the same edge as T_(k+1) |
 | CAL_SHORT falls, CAL_DONE rises, TRIM set to the result | 230080 |
 
+TRIM and CAL_SHORT leave the flip-flops about 1 ns after the rising CLK edge, and TRIM's
+complements in the trim block switch 1.3 to 2.2 ns after it, while P2 falls 0.84 ns (ff_hot)
+to 1.07 ns (ss_cold) after the edge. So the first x1 step after a code change can read up
+to 0.18 mV off at the input (0.036 mV of x1 at ss_cold), that cycle alone, and CAL_SHORT
+settles 15 to 46 ns before P1DB falls. The 64 cycles of wait keep every window clear of
+this. The wait must not be shortened unless TRIM is registered to P1.
+
 ## Aborts
 
 The search aborts when the bitstream is missing:
@@ -76,7 +83,7 @@ or aborted, and the edge at which CAL_SHORT fell.
 
 | Bench | Figure | What it runs |
 |---|---|---|
-| cal_bench | failures, the cases that fail | cocotb 2.1 on Icarus 13, the cases of tests/cases/cal_cases.toml on copies of olenta_cal side by side, each fed by one lane of the model |
+| cal_bench | failures, the cases that fail | cocotb 2.1 on Icarus 13, the cases of tests/cases/cal_cases.toml on copies of olenta_cal side by side, each fed from a bit memory by one lane of the model |
 | reset_test | unknown_outputs, the output bits ever X or Z | a plain Icarus testbench |
 
 In cal_bench each case places its offset at a code plus a fraction of the LSB, with the
@@ -90,7 +97,7 @@ case passes when:
 - CAL_SHORT rises at the third edge that samples CAL_START high,
 - the outputs hold from the end of the search on,
 - TRIM after every edge, the outcome and the end edge equal those of the twin, which runs
-  on a second model built from the same offsets and seed.
+  first on the model with the same offsets and seed.
 
 The two restart cases run on a copy of the logic once its first search has ended (after
 an abort and after CAL_DONE) and start it again without a reset. The transistors' trim
@@ -99,8 +106,18 @@ rising and falling put 10 % between the LSB and the MSB, 2 % a bit, and carry ma
 step from 31 to 32 0.8 mV, the largest that the trim_step_max row allows. A case may be a
 listed miss, which is run and printed with its reason and is not counted in failures.
 
-The table below is from `python3 -m olenta.calbench` at commit b1511f8 (285 s on one core,
-twin runs included). Every case matched the twin at every edge.
+The bench keeps the bit that the model gave each case at every edge of the twin's run, and
+rtl/tb/cal_feed.sv plays these bits into the copies from a memory, so that Icarus runs a
+whole search without a call into Python at each edge. Each bit was drawn for the TRIM that
+the twin drove, and cal_feed checks before every edge that each copy drives that TRIM. Where
+a copy drives another, the simulation waits at that edge while the bench steps the model
+again from the copy's own TRIM, so the loop stays closed. A bit fed for any other TRIM fails
+its case with the edge named.
+
+The table below is from `signoff sim signoff/olenta.toml cal_bench -j 1`, run in the working
+tree on top of commit 71a3255 (121 s on one core, twin run included, against 591 s for the bench
+before, which fed each bit from Python at its edge). Every case matched the twin at
+every edge.
 
 | Case | Offset (mV) | Expected | End edge | Code | Residual (mV) |
 |---|---|---|---|---|---|
