@@ -21,7 +21,11 @@ def fail(message):
 def make(work, log, *targets):
     command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
                f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "FLOW_VARIANT=base", *targets]
-    env = dict(os.environ, TMPDIR="/tmp")
+    # The stock flow's steps must run one after another, so a caller's make flags (a -j and
+    # its job server, from make test) are not passed on.
+    env = {name: value for name, value in os.environ.items()
+           if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    env["TMPDIR"] = "/tmp"
     with open(log, "w") as stream:
         result = subprocess.run(command, cwd=work, env=env, stdout=stream, stderr=subprocess.STDOUT)
     if result.returncode != 0:
