@@ -255,3 +255,29 @@ short and the reset.
      - minor
      - Open: these figures come with the drawn blocks and are not yet measured.
      - not yet covered
+   * - 24
+     - The clean-clone run spent 205 CPU-minutes for 1874 s on 8 cores, 87 of them in
+       the 33 trim runs and 40 in the 33 offset runs, so a 2-core CI machine would need
+       over 100 of its 120 minutes before the modes and the drawn blocks add theirs.
+     - serious
+     - The carries over mismatch read on sc1 and trim alone (``trim_carry``), the
+       first-integrator trim deck at the corners only with eight codes, two steps an
+       offset window, the dc window from cycle 20, KLU on every transient, the
+       calibration bench fed from a bit memory, and the unit tests run beside the
+       sign-off (doc/notes/ci-cpu-budget.md).
+     - CI wall and CPU time printed by ``.ci/run`` and named in the README.
+   * - 25
+     - TRIM and CAL_SHORT change 1 ns after the rising CLK edge, while P2 falls 0.84 to
+       1.07 ns after it, so the first x1 step after a code change reads up to 0.18 mV
+       off at the input at ss_cold. olenta_cal waits 64 cycles before each window.
+     - minor
+     - Stated in doc/calibration.md, so that the wait is not shortened without
+       registering TRIM to P1.
+     - a note
+   * - 26
+     - The bias-slip fault is caught by the model bench's bias check, which voids the
+       model, so no planted circuit fault moves a figure of the model.
+     - minor
+     - Open: a circuit slip that passes every bias check and moves the model's sndr or
+       residual past its limit.
+     - not yet covered

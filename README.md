@@ -52,8 +52,13 @@ The blocks, their ports and the clock phases are in doc/blocks.md.
 ## Results
 
 All figures come from one run of the test command, `make test`, in a clean clone of
-commit fbe6d6a on 2026-12-24 with an empty HOME (`.ci/run`, 1893 s; report in
-build/signoff/olenta/report.json), which ended in SIGNOFF PASS for every configuration.
+commit 3e6370c on 2026-12-24 with an empty HOME (`.ci/run`, 2260 s and 236.6 CPU-minutes;
+report in build/signoff/olenta/report.json). Every row measured in that run was met. Its
+flow bench did not run to its end, because make test's job flags reached the stock flow,
+so that run ended in SIGNOFF FAIL for olenta and did not go on to the drawn blocks'
+configurations. After the mend (commit dff25be) the flow bench, run alone with make's job
+flags set, met its three rows with the figures below, and signoff/sc1.toml,
+signoff/trim.toml and signoff/ota1.toml each ended in SIGNOFF PASS when run alone.
 ota1, sc1 and trim are drawn, and every bench that holds them simulates their extracted
 netlists (Magic, capacitance only). bias, ota2, sc2, the comparator, clkgen and refsel are
 schematics with junction areas and estimated wire loads (doc/blocks.md, "Floorplan and
@@ -65,49 +70,51 @@ where the bench changed since, it says so. Corners are tt (1.8 V, 27 C), ss_cold
 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Noise is an
 estimate from .noise, because ngspice has no periodic noise analysis.
 
-| Row | Limit | Worst figure, run of fbe6d6a | Range | Netlist | Schematic, run of bdfacb9 | Bench |
+| Row | Limit | Worst figure, run of 3e6370c | Range | Netlist | Schematic, run of bdfacb9 | Bench |
 |---|---|---|---|---|---|---|
 | In-band input noise, 10 Hz to 1 kHz | at most 15 uV rms | 8.04 uV rms (ff_hot) | 6.75 to 8.04 | ota1, sc1, trim extracted | 11.06 (estimate counted the P2 kT/C twice) | noise |
 | First-integrator settling to 0.05 % | at most 350 ns | 183.0 ns (ss_cold) | ss_cold only | extracted | 157 | settling |
 | OTA1 phase margin, worse of P1 and P2 | at least 55 deg | 75.95 deg (ss_cold) | 75.95 to 90.89 | extracted | 82.5 (voltage injection only) | ota1_loop |
 | OTA2 phase margin, worse of P1 and P2 | at least 55 deg | 84.56 deg (ff_hot) | 84.56 to 86.78 | schematic | 84.5 | ota2_loop |
-| Input offset before trim, 30 mismatch samples | within 12 mV | 0.388 mV (tt, sample 10) | 0.065 to 0.388 | extracted | 0.66 | offset |
-| Trim range, smaller end | at least 12 mV | 13.24 mV (ff_hot) | 13.24 to 14.55 | extracted | 14.45 | trim |
+| Input offset before trim, 30 mismatch samples | within 12 mV | 0.387 mV (tt, sample 10) | 0.067 to 0.387 | extracted | 0.66 | offset |
+| Trim range, smaller end | at least 12 mV | 13.23 mV (ff_hot) | 13.23 to 14.54 | extracted | 14.45 | trim |
 | Power at 1.8 V, 27 C | at most 0.72 mW | 0.223 mW (tt) | tt only | extracted | 0.216 | power |
 | OTA1 CMFB recovery | at most 10 us | 0.5 us (every corner, the bench's half-cycle resolution) | 0.5 | extracted | 4.74 (smaller step, reset recovery still running) | cmfb1 |
 | OTA2 CMFB recovery | at most 10 us | 0.078 us (ff_hot) | 0.074 to 0.078 | schematic | 0.078 | cmfb2 |
-| Start-up from a supply ramp | at most 50 us | 24.95 us (ss_cold) | 22.95 to 24.95 | extracted | 24.95 | startup |
-| Slow sine amplitude error, whole modulator | at most 1 % FS | 0.018 % FS (tt) | tt only | extracted | 0.037 | sine |
-| DC error at 0 and 0.45 V of either sign, whole modulator | at most 1 % FS | 0.117 % FS (ss_cold) | 0.005 to 0.117 | extracted | 0.112 (150-cycle window) | dc |
-| SNDR, -6 dBFS 100 Hz sine, 1 kHz band | at least 80 dB (stretch 86) | 92.33 dB (ff_hot) | 92.33 to 93.73 | model, extracted blocks | not run | model |
-| Residual offset after calibration, offsets over the trim range | at most 0.5 mV | 0.273 mV (ff_hot) | 0.268 to 0.273 | model, search on the calibration-mode offset | not run | model |
-| Model against transistors, DC density at 0 and 0.45 V of either sign | at most 1 % FS | 0.137 % FS (tt) | 0.010 to 0.137 | model and extracted | not run | dc |
+| Start-up from a supply ramp | at most 50 us | 23.95 us (tt) | 22.95 to 23.95 | extracted | 24.95 | startup |
+| Slow sine amplitude error, whole modulator | at most 1 % FS | 0.027 % FS (tt) | tt only | extracted | 0.037 | sine |
+| DC error at 0 and 0.45 V of either sign, whole modulator | at most 1 % FS | 0.341 % FS (ss_cold) | 0.010 to 0.341 | extracted | 0.112 (150-cycle window) | dc |
+| SNDR, -6 dBFS 100 Hz sine, 1 kHz band | at least 80 dB (stretch 86) | 92.23 dB (ff_hot) | 92.23 to 93.94 | model, extracted blocks | not run | model |
+| Residual offset after calibration, offsets over the trim range | at most 0.5 mV | 0.267 mV (ss_cold) | 0.248 to 0.267 | model, search on the calibration-mode offset | not run | model |
+| Model against transistors, DC density at 0 and 0.45 V of either sign | at most 1 % FS | 0.366 % FS (ss_cold) | 0 to 0.366 | model and extracted | not run | dc |
 | Calibration bench, cases that fail | 0 | 0 (one listed miss, doc/calibration.md) | 33 cases | RTL, Icarus | not run | cal_bench |
 | Output bits X or Z after reset | 0 | 0 | 2341 samples | RTL, Icarus | not run | reset_test |
-| Route violations, stock OpenROAD flow | 0 | 0 | sky130hd | gates | not run | flow |
-| Setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 385.21 ns (slow) | 385.21 to 395.56 | gates | not run | flow |
-| Hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.17 ns (fast) | 0.17 to 0.67 | gates | not run | flow |
+| Route violations, stock OpenROAD flow | 0 | 0 (flow run at dff25be, see below) | sky130hd | gates | not run | flow |
+| Setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 385.21 ns (slow, flow run at dff25be) | 385.21 to 395.56 | gates | not run | flow |
+| Hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.17 ns (fast, flow run at dff25be) | 0.17 to 0.67 | gates | not run | flow |
 | Input switch R_on C, 0.45 to 1.35 V (project row) | at most 30 ns | 24.6 ns (ss_cold) | ss_cold only | one switch | 23.2 | ron |
 | t_d at the switch gates, both modes (project row) | at least 3 ns | 6.25 ns (ff_hot) | ff_hot only | extracted | 4.43 (at clkgen's outputs) | clkgen |
 | t_no at the switch gates, both modes (project row) | at least 5 ns | 6.91 ns (ff_hot) | ff_hot only | extracted | 6.13 (at clkgen's outputs) | clkgen |
 | Comparator decision at 1 mV (project row) | at most 10 ns | 2.49 ns (ss_cold) | 0.92 to 2.49 | schematic | 2.45 | comparator |
 | Overlap of VREFP and VREFN selects (project row) | 0 ns | 0 ns | 0 at every corner | schematic | 0 | refsel |
 | BS bits latched wrong, reset included (project row) | 0 | 0 | 0 at every corner | schematic | 0 | refsel |
-| Trim step from code 32 to 33, signed (project row) | at least 0.1 mV | 0.428 mV (ff_hot) | 0.428 to 0.467 | extracted | 0.489 (six-step measure) | trim |
-| Smallest trim step at the carries, 30 samples (project row) | at least 0.1 mV | 0.421 mV (sample 5) | 0.421 to 0.446 | extracted | not run | trim |
-| Largest trim step at the carries, 30 samples (project row) | at most 0.8 mV | 0.464 mV (sample 23) | 0.447 to 0.464 | extracted | not run | trim |
-| Offset in normal mode less offset in calibration mode (project row) | at most 0.1 mV | 0.0078 mV (ff_hot) | 0.0048 to 0.0078 | extracted | not run | offset |
-| The same, 30 mismatch samples (project row) | at most 0.1 mV | 0.023 mV (sample 10) | 0.0004 to 0.023 | extracted | not run | offset |
-| Calibration-mode offset at +0.45 V less at -0.45 V (project row) | at most 0.05 mV | 0.0043 mV (ff_hot) | 0.0014 to 0.0043 | extracted | not run | offset |
-| The same, 30 mismatch samples (project row) | at most 0.05 mV | 0.0074 mV (sample 25) | 0.0001 to 0.0074 | extracted | not run | offset |
+| Trim step from code 32 to 33, signed (project row) | at least 0.1 mV | 0.423 mV (ff_hot) | 0.423 to 0.467 | extracted | 0.489 (six-step measure) | trim |
+| Smallest trim step at the carries, 30 samples (project row) | at least 0.1 mV | 0.424 mV (sample 27) | 0.424 to 0.443 | sc1 and trim extracted, summing nodes held | not run | trim_carry |
+| Largest trim step at the carries, 30 samples (project row) | at most 0.8 mV | 0.453 mV (sample 18) | 0.450 to 0.453 | sc1 and trim extracted, summing nodes held | not run | trim_carry |
+| Offset in normal mode less offset in calibration mode (project row) | at most 0.1 mV | 0.0067 mV (tt) | 0.0032 to 0.0067 | extracted | not run | offset |
+| The same, 30 mismatch samples (project row) | at most 0.1 mV | 0.025 mV (sample 10) | 0.0001 to 0.025 | extracted | not run | offset |
+| Calibration-mode offset at +0.45 V less at -0.45 V (project row) | at most 0.05 mV | 0.0028 mV (ff_hot) | 0.0017 to 0.0028 | extracted | not run | offset |
+| The same, 30 mismatch samples (project row) | at most 0.05 mV | 0.010 mV (sample 25) | 0.00005 to 0.010 | extracted | not run | offset |
 | O1 common mode at the first P1 after a three-cycle reset (project row) | within 20 mV of VCM | 7.81 mV (ss_cold, from a full start, `signoff sim ... reset` at 45e23dd) | 0.72 to 7.81 | extracted | not run | reset |
 | x1 at the first P1 after a three-cycle reset (project row) | at most 5 mV | 0.023 mV (tt, from a full start, at 45e23dd) | 0.006 to 0.023 | extracted | not run | reset |
-| DC error at +0.45 V after 20 cycles of calibration short, no reset (project row) | at most 1 % FS | 0.076 % FS (tt) | tt only | extracted | not run | mode_change |
+| DC error at +0.45 V after 20 cycles of calibration short, no reset (project row) | at most 1 % FS | 0.097 % FS (tt) | tt only | extracted | not run | mode_change |
 | Bias checks failed in the model bench's block runs (project row) | 0 | 0 | 0 at every corner | extracted | not run | model |
 
 The drawn blocks have their own configurations, each with DRC (the kit's KLayout deck and
-Magic), LVS (Magic and Netgen) and one row on the extracted block, all SIGNOFF PASS in
-the same run:
+Magic), LVS (Magic and Netgen) and one row on the extracted block. Each ended in SIGNOFF
+PASS with the figures below when run alone (`signoff run signoff/CELL.toml`) on the
+working tree the same day, whose blocks and their benches are those of commit 71a3255 and of
+the run above:
 
 | Block | Size | Area | Row | tt | ss_cold | ff_hot | Picture |
 |---|---|---|---|---|---|---|---|
@@ -154,8 +161,9 @@ signoff/crossings/olenta_crossings.toml settling --corner ff_cold` at commit 7a5
 the reset bench was run at each crossing on its own (doc/crossings.md).
 
 Every row of the specification is met, and so is every project row. signoff/pending holds
-the CI wall time, since the run above took 1893 s against the 30-minute aim and the 20-minute
-target (see "Simulation time"), and the calibration bench's one listed miss
+the CI wall time, since the run above took 2260 s against the 30-minute aim and the
+20-minute target and 236.6 CPU-minutes against 150 (see "Simulation time"), the circuit
+fault that must move a figure of the model, and the calibration bench's one listed miss
 (doc/calibration.md). The stretch goal of 86 dB SNDR in the model is met too.
 
 The datasheet's curves are in doc/plots/ and are remade by `make plots`, each naming its
@@ -172,7 +180,7 @@ sweep, the slewing and settling of O1 in P2, the in-band noise as a seeded white
 whose variance comes from the noise bench, the offsets in normal and in calibration mode,
 and the trim word acting through the measured signed bit weights. The model bench
 (olenta/modelbench.py) runs ota1_loop, ota2_loop, noise, an OTA1 DC sweep, the offset deck
-(both modes in one transient) and the trim deck (twelve codes in one transient) at its
+(both modes in one transient) and the trim deck (eight codes in one transient) at its
 corner through the sign-off header and netlist, under sign-off's own ngspice start-up file,
 and prints no figure when a bias check of any of them fails. It then runs the model on a
 -6 dBFS 100 Hz sine over 2^18 cycles, and olenta.calsearch, the twin of olenta_cal, on about
@@ -193,7 +201,7 @@ calibration short shows it, and the residual is judged on the offset that the in
 | doc/crossings.md | the crossing runs outside CI |
 | doc/notes/ | one note a design failure, with its cause and fix |
 
-The notes: doc/notes/bench-steps-core.md, doc/notes/bench-steps-offset-trim-dc-model.md, doc/notes/calibration-short-offset.md, doc/notes/clock-delays.md, doc/notes/comparator-latch.md, doc/notes/dc-paths-leakage.md, doc/notes/input-switch-rc.md, doc/notes/int1-common-mode-start.md, doc/notes/int2-reset-and-cmfb.md, doc/notes/layout-trim.md, doc/notes/model-bench-parallel-runs.md, doc/notes/model-bench-signoff-settings.md, doc/notes/model-trim-first-steps.md, doc/notes/noise-operating-point.md, doc/notes/one-phase-cmc-source.md, doc/notes/ota1-cmfb-level.md, doc/notes/ota1-layout.md, doc/notes/ota1-p1-margin.md, doc/notes/ota1-tail-headroom.md, doc/notes/ota2-loop-measure.md, doc/notes/ota2-mirrors.md, doc/notes/reset-recovery-offset.md, doc/notes/vcmi-level.md.
+The notes: doc/notes/bench-steps-core.md, doc/notes/bench-steps-offset-trim-dc-model.md, doc/notes/calibration-short-offset.md, doc/notes/ci-cpu-budget.md, doc/notes/clock-delays.md, doc/notes/comparator-latch.md, doc/notes/dc-paths-leakage.md, doc/notes/input-switch-rc.md, doc/notes/int1-common-mode-start.md, doc/notes/int2-reset-and-cmfb.md, doc/notes/layout-trim.md, doc/notes/model-bench-parallel-runs.md, doc/notes/model-bench-signoff-settings.md, doc/notes/model-trim-first-steps.md, doc/notes/noise-operating-point.md, doc/notes/one-phase-cmc-source.md, doc/notes/ota1-cmfb-level.md, doc/notes/ota1-layout.md, doc/notes/ota1-p1-margin.md, doc/notes/ota1-tail-headroom.md, doc/notes/ota2-loop-measure.md, doc/notes/ota2-mirrors.md, doc/notes/reset-recovery-offset.md, doc/notes/vcmi-level.md.
 
 ## Tools
 
@@ -214,7 +222,7 @@ signoff/pending, and the run then ends in SIGNOFF OPEN.
 |---|---|
 | `make setup` | installs the Python packages from requirements.txt |
 | `make demo` | the main job: builds the drawn blocks and runs the whole modulator converting a -6 dBFS sine at typical, printing its amplitude error (about 6 minutes: the sine bench took 377 s of CPU alone at commit 948780e) |
-| `make test` | the tests: unit tests, layout build, `signoff run` on every configuration in signoff/ and signoff/pending (1893 s in the CI run above) |
+| `make test` | the tests: unit tests, layout build, `signoff run` on every configuration in signoff/ and signoff/pending (2260 s and 236.6 CPU-minutes in the CI run above; .ci/run prints both) |
 | `make layout` | builds build/layout/CELL.mag and CELL.gds from the Magic scripts in layout/ |
 | `make plots` | remakes the datasheet curves in doc/plots/ (9 min 6 s on 8 cores at commit 2020df6) |
 | `make crossings` | runs each block's shortest bench at the crossings, outside CI, and writes doc/crossings.md |
@@ -223,18 +231,22 @@ signoff/pending, and the run then ends in SIGNOFF OPEN.
 
 The whole modulator (olenta_core with ota1, sc1 and trim extracted, their dummies and
 fingers included) took 2.5 s per clock cycle in a 30-cycle power run at tt alone on the
-8-core development machine, against 1.5 s with every block a schematic (`signoff sim
-signoff/olenta.toml power --corner tt`, with and without `--schematic`, at commit
-e39605e, the two runs side by side on their own cores). Inside the sign-off run above
-the dc bench ran at 5.4 to 5.7 s per cycle, three runs at once with the other benches.
+8-core development machine of commit e39605e, against 1.5 s with every block a schematic.
+The machine of the run above is slower: the offset deck at tt took 170 s of CPU there
+against 95 s in the design review's measurement, so the same work costs about 1.8 times
+as much, and inside the run above the whole modulator took 2.7 s of CPU per cycle in the
+dc bench.
 
-The whole CI run of fbe6d6a took 1893 s, of which the spec check took 1554 s and the
-planted faults 251 s. Every transient now sets its own maximum step
-(doc/notes/bench-steps-core.md, doc/notes/bench-steps-offset-trim-dc-model.md), and the
-offset and trim samples step through their modes and codes in one transient each. The spec
-check is bound by CPU, not by its longest run: its runs added up to 201 minutes of CPU
-(from the run folders' times, counting a dc command once although it runs three
-transients at once) on 8 cores. The 33 trim runs took 84 of those minutes and the 33 offset
-runs 44, both at reltol 1e-4, which their readings of a few microvolts need; dc took 20,
-the model bench 20 and the sine bench 9. The run of 6b89a7b took 2484 s with 259 minutes of
-CPU.
+The CI run of 3e6370c took 2260 s and 236.6 CPU-minutes on 8 cores, of which the
+specification check took 1882 s and the planted faults 367 s. The run of 71a3255, with the
+same benches as fbe6d6a (1893 s on its machine), would cost about 1.8 times its 205
+CPU-minutes here. Where the time went and every change, with each figure before and after,
+is in doc/notes/ci-cpu-budget.md: the carries over mismatch are read on sc1 and trim alone,
+the first-integrator trim deck runs at the three corners only with eight codes, an offset
+window holds two steps, the dc window starts 20 cycles after reset, every transient of the
+whole modulator and of the first integrator solves with KLU, the calibration bench plays
+its bits from a memory, and the unit tests run beside the sign-off. By run folder, the 33
+offset runs took 74 minutes, the dc bench 36 (three runs at once for part of it), the model
+bench 33, the sine bench 20 and the trim bench 15. The sine run is the longest single run,
+and it starts only when the runs of the rows before its own are under way, 11.5 minutes
+into the specification check.

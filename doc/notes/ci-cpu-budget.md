@@ -1,0 +1,280 @@
+# CPU budget of the CI run
+
+CI must finish within 30 minutes on 8 cores and within 150 CPU-minutes, because a later CI
+machine may have only 2 cores. The landed run spent most of its CPU on transients that the
+rows do not need at that length: the first-integrator trim deck over 30 mismatch samples,
+the offset deck over 30 samples, and the dc bench's whole-modulator runs. This note gives
+where the time went, what changed, and every figure before and after.
+
+## Where the time went
+
+The design review's measurement of the landed run (205 CPU-minutes for 1874 s on 8 cores)
+put 87 CPU-minutes in the 33 trim runs, 40 in the 33 offset runs, 20 in dc, 19 in the
+model bench and 9 in the sine bench. The machine of this work is slower: the offset deck at
+tt took 170 s of CPU here (alone with one other run) against 95 s in that measurement, and
+the trim deck 293 s against 158 s, so the same run would cost about 1.8 times as much here.
+Measured here with `signoff sim signoff/olenta.toml BENCH --corner CORNER -j 1` at commit
+71a3255:
+
+| Bench | Runs in CI | CPU s a run | CPU-minutes in CI |
+|---|---|---|---|
+| trim | 3 corners and 30 samples | 293 (tt) | about 160 |
+| offset | 3 corners and 30 samples | 170 (tt) | about 94 |
+| dc | 3 corners | 1699 (tt) | about 85 |
+| model | 3 corners | 735 (tt) | about 37 |
+| cal_bench | 1, and again for a planted fault | 593 | about 20 |
+
+Runs went side by side with up to eight others on the 8-core machine, so a CPU time can be
+up to about 40 % above what the same run takes alone.
+
+## Trim carries on sc1 and trim alone
+
+The trim_step_min and trim_step_max rows hold the steps at the major carries (15 to 16,
+31 to 32, 47 to 48) and at mid code over the 30 mismatch samples. They ran the
+first-integrator trim deck, twelve codes in 57 cycles of the whole first integrator with
+int2, clkgen and refsel at reltol 1e-4. The carries come from the trim array's units and
+switches and from sc1's Cs1, so a new deck, benches/trim_carry.sp, reads them on sc1 and
+trim alone, both extracted. S1P and S1M are held at the VREFN reset level, G1 at 0.6 V and
+O1 at VCM through 100 Ohm, the phases and reference selects come from bench sources with
+clkgen's t_d and t_no, and the charge that each P2 moves into S1M less that into S1P is
+integrated. Two cycles of opposite bits give the reference charge, 2 Cs1 times 0.9 V, so the
+reading carries sc1's own Cs1 with its wiring: the extracted sc1 couples its bottom plate to
+S1 by another 0.115 pF, and Cs1 reads 2.111 pF at tt against 2.000 pF for the four units.
+A first cut that read against a replica of the four units read every step about 5 % high
+for that reason. Then seven codes follow, one cycle each, with the bottom plates floating
+in P2, so each P2 moves the trim charge alone. A cycle with no reference is left unread
+after the reference cycles, because Ci1's floating plate still brings 0.2 % of the last
+reference step into it.
+
+The reading needs the step to about 1e-5 of a P2's charge. Against reltol 1e-5, 3e-5 read
+every step within 0.002 mV and 1e-4 within 0.008 mV, so the deck runs at 3e-5, 19 s at tt.
+
+Steps in mV, first-integrator trim deck of commit 71a3255 against trim_carry, each run
+with `signoff sim signoff/olenta.toml BENCH --corner CORNER --samples 0`:
+
+| Step | tt, trim | tt, trim_carry | ss_cold, trim | ss_cold, trim_carry | ff_hot, trim | ff_hot, trim_carry |
+|---|---|---|---|---|---|---|
+| 32 to 33 | 0.4495 | 0.4507 | 0.4672 | 0.4748 | 0.4282 | 0.4280 |
+| 15 to 16 | 0.4489 | 0.4435 | 0.4728 | 0.4658 | 0.4276 | 0.4181 |
+| 31 to 32 | 0.4313 | 0.4331 | 0.4636 | 0.4535 | 0.4020 | 0.4123 |
+| 47 to 48 | 0.4404 | 0.4468 | 0.4764 | 0.4661 | 0.4294 | 0.4212 |
+| CPU s | 293 | 19 | 420 | 20 | 372 | 20 |
+
+Every step agrees within 0.0103 mV, half the 0.02 mV spread of a step in the trim deck
+(doc/notes/bench-steps-offset-trim-dc-model.md). The shift of a code far from 32 reads about
+2 % larger on sc1 and trim alone (7.310 against 7.162 mV from 32 to 48 at tt), so the range
+and the model's bit weights stay with the first-integrator deck.
+
+Over the 30 samples (`signoff sim signoff/olenta.toml trim_carry`, 502 CPU s for the 30
+runs), the smallest step reads 0.424 to 0.443 mV (worst sample 27) and the largest 0.450 to
+0.453 mV (worst sample 18). The trim deck in the CI run of commit fbe6d6a read 0.421 to
+0.446 and 0.447 to 0.464 mV. The new spread is narrower at the top because the trim deck's
+own 0.02 mV spread no longer adds to it.
+
+The trim deck keeps the three corners, for the trim_range and trim_polarity rows and for
+the model's weights. It now reads eight codes (32, 33, 34, 36, 40, 48, 0 and 63), 41 cycles
+in all, since no row reads its carries any more, and it runs with KLU.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| step_mv | 0.4495 | 0.4467 | 0.4672 | 0.4666 | 0.4282 | 0.4235 |
+| shift_low_mv | -14.327 | -14.339 | -15.019 | -15.020 | -13.630 | -13.645 |
+| shift_high_mv | 13.905 | 13.899 | 14.551 | 14.544 | 13.239 | 13.225 |
+| range_mv (row: at least 12) | 13.905 | 13.899 | 14.551 | 14.544 | 13.239 | 13.225 |
+| a1 | 0.200373 | 0.20037 | 0.20023 | 0.20023 | 0.20045 | 0.20045 |
+| CPU s | 293 | 273 | 420 | 288 | 372 | 252 |
+
+Every figure moved by less than 0.015 mV, within the 0.02 mV spread of a step. Code 0
+now follows code 48 rather than 16, and no row reads it, since the range is the high side
+at every corner. The KLU solver alone, with the twelve codes, moved no step by more than
+0.0041 mV and the range by 0.005 mV at most.
+
+## Offset windows
+
+The offset deck read three windows of six steps each (calibration mode at +0.45 V and at
+-0.45 V, then normal mode), 32 cycles in all. A window now holds two steps, one of each
+bit, which is the least that cancels the reference. After each change only the steps that
+hold it are skipped, not one more for margin, so a run is 18 cycles. The deck also runs
+with KLU. The steps were taken one at a time, each within the spreads: four steps a
+window (26 cycles) moved every figure by 0.0034 mV or less, two steps (20 cycles) by
+0.0044 mV or less, and dropping the margin steps moved no reading by more than 0.0015 mV
+from the 20-cycle deck. A recovery of 3 cycles instead of 6 was tried too and moved the
+calibration-mode readings by up to 0.011 mV and the isolation at tt from 0.0014 to
+0.0073 mV, so the recovery stays. Before is commit 71a3255, after is the 18-cycle deck.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| offset_mv | 0.2205 | 0.2199 | 0.2213 | 0.2233 | 0.2227 | 0.2230 |
+| cal_pos_mv | 0.2267 | 0.2275 | 0.2270 | 0.2275 | 0.2326 | 0.2282 |
+| cal_neg_mv | 0.2253 | 0.2258 | 0.2252 | 0.2254 | 0.2283 | 0.2310 |
+| mode_gap_mv (row: at most 0.1) | 0.0055 | 0.0067 | 0.0048 | 0.0032 | 0.0078 | 0.0066 |
+| isolation_mv (row: at most 0.05) | 0.0014 | 0.0017 | 0.0017 | 0.0022 | 0.0043 | 0.0028 |
+| CPU s | 170 | 92 | 225 | 99 | 213 | 93 |
+
+Every figure moved by 0.0044 mV or less, within the spreads of the previous note: 0.01 mV
+for an offset, 0.015 mV for the mode gap and 0.005 mV for the isolation. The CPU times
+before ran beside one to eight other runs, and those after beside three to four.
+
+Mismatch samples 1 to 3 at tt (`--samples 3`), with the 20-cycle deck:
+
+| Sample | offset_mv before | after | mode_gap_mv before | after | isolation_mv before | after |
+|---|---|---|---|---|---|---|
+| 1 | 0.2365 | 0.2382 | 0.0015 | 0.0019 | 0.0020 | 0.0028 |
+| 2 | 0.2833 | 0.2864 | 0.0009 | 0.0065 | 0.0004 | 0.0023 |
+| 3 | 0.3355 | 0.3371 | 0.0053 | 0.0034 | 0.0069 | 0.0048 |
+
+The largest move is 0.0056 mV on a mode gap, against its 0.015 mV spread.
+
+## dc bench
+
+Each input still runs from reset in a run of its own, but its 100-cycle window now starts
+20 cycles after reset rather than 40, and the deck runs with KLU. The bits of the runs
+before show that the loop has left its start by then: read from cycle 20 instead of 40,
+the same runs give errors of 0.041 to 0.305 % FS, against 0.005 to 0.117 % FS, and most
+of that is where the window falls on a long pattern (at ss_cold, +0.45 V reads 0.036 % FS
+from cycle 40, 0.148 from 30 and 0.305 from 20). So the 0.3 % FS spread of these densities
+that the previous note gives stands, and the figures below move within it. A run is 124
+cycles instead of 144. The three runs go at once only as far as the machine has cores.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| density_minus_half | -0.50005 | -0.49990 | -0.50102 | -0.49964 | -0.50076 | -0.50132 |
+| density_zero | 0.00061 | 0.00041 | 0.00117 | 0.00188 | 0.00010 | 0.00061 |
+| density_plus_half | 0.49919 | 0.50041 | 0.50036 | 0.49659 | 0.50066 | 0.50046 |
+| error_pct, largest (row: at most 1) | 0.081 | 0.041 | 0.117 | 0.341 | 0.076 | 0.132 |
+| model_density_minus_half | -0.49949 | -0.49898 | -0.50056 | -0.49919 | -0.50056 | -0.49919 |
+| model_density_zero | 0.00041 | 0.00061 | 0.00041 | 0.00071 | 0.00041 | 0.00061 |
+| model_density_plus_half | 0.50056 | 0.50025 | 0.50056 | 0.50025 | 0.50056 | 0.50025 |
+| model_gap_pct, largest (row: at most 1) | 0.137 | 0.092 | 0.076 | 0.366 | 0.031 | 0.214 |
+| whole bench, CPU s | 1699 | 1202 | 1732 | 1209 | 1606 | 1161 |
+
+## Model bench
+
+The model bench runs the offset and trim decks as they now are, so it changed with them.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| sndr_db (row: at least 80) | 93.04 | 93.07 | 93.73 | 93.78 | 92.33 | 92.18 |
+| residual_mv (row: at most 0.5) | 0.2679 | 0.2721 | 0.2705 | 0.2706 | 0.2729 | 0.2505 |
+| offset_mv | 0.2205 | 0.2206 | 0.2213 | 0.2242 | 0.2227 | 0.2226 |
+| cal_offset_mv | 0.2260 | 0.2260 | 0.2261 | 0.2271 | 0.2305 | 0.2295 |
+| lsb_mv | 0.4495 | 0.4467 | 0.4672 | 0.4666 | 0.4282 | 0.4235 |
+| CPU s | 735 | 565 | 901 | 570 | 809 | 545 |
+
+SNDR moved by 0.15 dB or less. The residual is the worst over 410 to 450 offsets on a grid
+of 1/8 step, so it moves with the step and with where the grid falls against the count
+error of the seventh window: 0.022 mV at ff_hot, where the step moved by 0.005 mV.
+
+## Whole-modulator decks
+
+sine, mode_change, startup and power run with KLU. It takes the same time points (3880
+accepted and 905 rejected in 24 cycles of the dc deck at tt either way) and solves each in
+less time: those 24 cycles took 89.0 s without and 74.5 s with KLU, side by side. The bits
+change after the first small difference, so the figures that rest on bits move within
+their spread (doc/notes/bench-steps-core.md gives 0.03 % FS for the sine).
+
+| Bench | Figure | Corner | Before | After | CPU s before | CPU s after |
+|---|---|---|---|---|---|---|
+| sine | amplitude_error_pct (row: at most 1) | tt | 0.0176 | 0.0267 | 1137 | 983 |
+| mode_change | error_pct (row: at most 1) | tt | 0.0763 | 0.0967 | 516 | 457 |
+| startup | settle_us (row: at most 50) | tt | 23.95 | 23.95 | 220 | 200 |
+| startup | settle_us | ss_cold | 24.95 | 22.95 | 199 | 221 |
+| startup | settle_us | ff_hot | 22.95 | 22.95 | 225 | 214 |
+| power | power_mw (row: at most 0.72) | tt | 0.22288 | 0.22288 | 134 | 131 |
+
+Start-up at ss_cold moved by two cycles, the spread that the step-cap runs found. On these
+short decks the CPU times differ by less than the scatter of runs sharing the machine.
+
+## cal_bench
+
+The calibration bench fed each copy of olenta_cal its bit from Python at every clock edge,
+about 460,000 edges in its two rounds, and it ran once in the specification check and once
+more for the planted fault cal_window_short, whose run alone set several minutes of the
+CI's wall time. It now keeps the bits that the model gave each case during the twin's run
+and plays them from a memory in rtl/tb/cal_feed.sv, which checks before every edge that each
+copy drives the TRIM that its bit was drawn for. Where a copy leaves that plan, the
+simulation waits at the edge while the model is stepped again from the copy's own TRIM, so
+the loop stays closed (doc/calibration.md). The table of results is the same row for row,
+and the planted fault still ends in 30 failures.
+
+| Run | CPU s before | CPU s after |
+|---|---|---|
+| `signoff sim signoff/olenta.toml cal_bench -j 1` | 591 | 121 |
+| `python3 -m olenta.calbench` under cal_window_short, on a patched copy (wall s) | 668 | 145 |
+
+## Order and time printing
+
+The sign-off run starts its runs in the order of the rows, so the sine run, which alone takes
+about 16 CPU-minutes here, started 13 minutes into the specification check of the CI run
+below, and the dc and model runs after it. Listing those benches first in
+signoff/olenta.toml did not change that order, so they keep their old places. The unit
+tests now run beside the layout build and the sign-off instead of before them. .ci/run
+prints the CPU time of the whole test command beside its wall time, from the resource usage
+of every process that was waited for.
+
+## Clock bench
+
+The clock bench (t_d and t_no at ff_hot, in both modes) runs the whole core for 7.2 us with
+the step capped at 0.2 ns, and the planted fault clkgen_load_on_phase runs it again, so it
+set most of the fault phase. With KLU it printed all 18 of its figures to the last digit
+in 280 s of CPU against 345 s, side by side in copies of its run folder. A cap of 0.5 ns
+took 124 s but moved t_d by 0.1 ns, and was not taken, since an edge bench keeps its step.
+
+## The CI run
+
+A clean clone of commit 3e6370c with an empty HOME (`HOME=... CI=true bash .ci/run`) took
+2260 s and 236.6 CPU-minutes (user 14120 s, system 79 s). The specification check took
+1882 s and the planted faults 367 s, all three caught. Every row measured was met. The flow
+bench did not run to its end: make test now starts its parts with make's -j2, and those job
+flags reached the stock flow's make, whose steps raced ("No rule to make target
+2_1_floorplan.sdc"). flow/run.py now drops the job flags (commit dff25be), and the flow
+bench then met its rows with the job flags set (`MAKEFLAGS=-j2 signoff sim
+signoff/olenta.toml flow`, route violations 0, setup slack 385.21 ns, hold slack 0.17 ns,
+7.6 CPU-minutes). The failed sign-off stopped make test before the drawn blocks'
+configurations, which each passed when run alone. The clock bench's KLU came after that run.
+
+By run folder (the time from a run's first file to its last, one ngspice run a folder, so
+about its CPU time, except dc, which runs three at once for part of its time):
+
+| Bench | Runs | Minutes | Started, min into the check | Ended |
+|---|---|---|---|---|
+| offset | 33 | 73.8 | 0.2 | 30.0 |
+| dc | 3 | 36.1 | 11.7 | 24.9 |
+| model | 3 | 33.2 | 14.5 | 26.4 |
+| sine | 1 | 19.8 | 11.5 | 31.3 |
+| trim | 3 | 15.3 | 7.4 | 15.2 |
+| startup | 3 | 11.5 | 10.8 | 15.0 |
+| trim_carry | 30 | 11.4 | 25.2 | 28.0 |
+| mode_change | 1 | 7.9 | 19.2 | 27.1 |
+| clkgen | 1 | 7.2 | 24.2 | 31.3 |
+| cmfb1 | 3 | 5.1 | 9.2 | 11.1 |
+| cal_bench | 1 | 4.0 | 15.2 | 19.1 |
+| every other bench | 26 | 10.5 | | |
+
+With all eight cores busy a run takes about 1.4 times the CPU that it takes beside three
+others (the offset deck at tt, 134 s against 92 s), so the CPU-minutes of a loaded CI run
+stand above the sum of single runs. The specification check is bound by CPU and by its
+longest run at once: the sine run starts 11.5 minutes in, when the runs of the rows before
+its own are under way, and ends with the check.
+
+## What each change costs
+
+Each change's cost is its runs in one CI run times the change in CPU time of a run, from
+the single runs of this note, negative for a saving. Runs alone and runs beside seven others
+differ by up to 1.4 times, so these add up to more than the design review's 205
+CPU-minutes times the machine's 1.8 would give, and they are estimates.
+
+| Change | Runs in a CI run | CPU s a run, before and after | CPU-minutes |
+|---|---|---|---|
+| carries over mismatch on trim_carry | 30 samples | 293 and 19 (tt) | about -137 |
+| trim deck with eight codes and KLU | 6 (trim, model) | 372 to 420 and 252 to 288 | about -13 |
+| offset deck of 18 cycles with KLU | 39 (offset, dc, model) | 170 and 79 (tt, alone) | about -59 |
+| dc window from cycle 20 and KLU | 3 | 1606 to 1732 and 1161 to 1209 | about -24 |
+| KLU in sine, mode_change, startup and power | 6 | 1137 and 983 (sine), 516 and 457 (mode_change) | about -4 |
+| calibration bench from a bit memory | 2 (with the fault run) | 591 and 121, 668 and 145 | about -17 |
+| clock bench with KLU | 2 (with the fault run) | 345 and 280 | about -2 |
+| trim_carry bench, new | 30 | 23 in the CI run | +11.4 (in the first line) |
+| unit tests beside the sign-off | 1 | | 0, and 2 minutes less wall time |
+
+The run still misses the 30-minute aim and the 150 CPU-minutes, and the ci_wall_time row
+stays in signoff/pending with these figures.
