@@ -44,6 +44,8 @@ xp90 gp90 gp90 sp90 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 ip135 gp135 0 {100n/0.15}
 xp135 gp135 gp135 sp135 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* KLU gives the same figures to the last digit in less CPU time (doc/notes/ci-cpu-budget.md)
+.options klu
 .tran 0.1n 7.2u 0 0.2n
 
 .control
