@@ -114,10 +114,10 @@ a copy drives another, the simulation waits at that edge while the bench steps t
 again from the copy's own TRIM, so the loop stays closed. A bit fed for any other TRIM fails
 its case with the edge named.
 
-The table below is from `signoff sim signoff/olenta.toml cal_bench -j 1`, run in the working
-tree on top of commit 71a3255 (121 s on one core, twin run included, against 591 s for the bench
-before, which fed each bit from Python at its edge). Every case matched the twin at
-every edge.
+The table below is from `signoff sim signoff/olenta.toml cal_bench -j 1`, run on the
+calibration files of commit 3e6370c before they were committed (121 s of one core, twin
+run included, against 591 s for the bench of commit 71a3255, which fed each bit from Python
+at its edge). Every case matched the twin at every edge.
 
 | Case | Offset (mV) | Expected | End edge | Code | Residual (mV) |
 |---|---|---|---|---|---|
@@ -172,4 +172,7 @@ clock and hide it from the outputs.
 The planted fault cal_window_short makes every step one cycle short. Its residuals still
 pass, because a window of 32767 bits decides almost as one of 32768 does. The bench
 catches it through the twin. Every search ends one edge early per step (230073 instead
-of 230080) and TRIM changes early at every step, which failed 20 of the 22 cases that the bench then had.
+of 230080) and TRIM changes early at every step. With the fault applied to a copy, the
+bench of commit 3e6370c fails every case but the two that abort at edge 384, in 145 s of one
+core, since the model is stepped again from each early change of TRIM, against 668 s for the
+bench of commit 71a3255 with the same fault and the same table and messages.
