@@ -101,6 +101,8 @@ estimate from .noise, because ngspice has no periodic noise analysis.
 | Trim step from code 32 to 33, signed (project row) | at least 0.1 mV | 0.423 mV (ff_hot) | 0.423 to 0.467 | extracted | 0.489 (six-step measure) | trim |
 | Smallest trim step at the carries, 30 samples (project row) | at least 0.1 mV | 0.424 mV (sample 27) | 0.424 to 0.443 | sc1 and trim extracted, summing nodes held | not run | trim_carry |
 | Largest trim step at the carries, 30 samples (project row) | at most 0.8 mV | 0.453 mV (sample 18) | 0.450 to 0.453 | sc1 and trim extracted, summing nodes held | not run | trim_carry |
+| Smallest trim step at the carries, nominal (project row) | at least 0.1 mV | 0.412 mV (ff_hot, `signoff sim ... trim_carry --samples 0` at 36f7ebd) | 0.412 to 0.454 | sc1 and trim extracted, summing nodes held | not run | trim_carry |
+| Largest trim step at the carries, nominal (project row) | at most 0.8 mV | 0.475 mV (ss_cold, the same run) | 0.428 to 0.475 | sc1 and trim extracted, summing nodes held | not run | trim_carry |
 | Offset in normal mode less offset in calibration mode (project row) | at most 0.1 mV | 0.0067 mV (tt) | 0.0032 to 0.0067 | extracted | not run | offset |
 | The same, 30 mismatch samples (project row) | at most 0.1 mV | 0.025 mV (sample 10) | 0.0001 to 0.025 | extracted | not run | offset |
 | Calibration-mode offset at +0.45 V less at -0.45 V (project row) | at most 0.05 mV | 0.0028 mV (ff_hot) | 0.0017 to 0.0028 | extracted | not run | offset |
@@ -234,8 +236,8 @@ fingers included) took 2.5 s per clock cycle in a 30-cycle power run at tt alone
 8-core development machine of commit e39605e, against 1.5 s with every block a schematic.
 The machine of the run above is slower: the offset deck at tt took 170 s of CPU there
 against 95 s in the design review's measurement, so the same work costs about 1.8 times
-as much, and inside the run above the whole modulator took 2.7 s of CPU per cycle in the
-dc bench.
+as much, and inside the run above the whole modulator took 2.51 to 2.65 s of CPU per cycle
+in the dc bench.
 
 The CI run of 3e6370c took 2260 s and 236.6 CPU-minutes on 8 cores, of which the
 specification check took 1882 s and the planted faults 367 s. The run of 71a3255, with the

@@ -73,7 +73,12 @@ own 0.02 mV spread no longer adds to it.
 
 The trim deck keeps the three corners, for the trim_range and trim_polarity rows and for
 the model's weights. It now reads eight codes (32, 33, 34, 36, 40, 48, 0 and 63), 41 cycles
-in all, since no row reads its carries any more, and it runs with KLU.
+in all, since no row reads its carries any more, and it runs with KLU. Its range check used to
+print no range unless every carry step was positive at that corner, so the carries at the
+corners now have rows of their own on trim_carry (trim_carry_min_corners and
+trim_carry_max_corners): 0.412 to 0.454 mV smallest and 0.428 to 0.475 mV largest over the
+three corners, in 50 CPU s for the three runs (`signoff sim signoff/olenta.toml trim_carry
+--samples 0` at commit 36f7ebd).
 
 | Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
 |---|---|---|---|---|---|---|
