@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test unit layout signoff demo plots crossings clean
+.PHONY: setup test unit layout signoff signoff-olenta demo plots crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -9,18 +9,27 @@ setup:
 # The README's test command: unit tests beside the layout build and every sign-off
 # configuration, then what is open
 test: setup
-	@$(MAKE) --no-print-directory -j2 unit signoff
+	@$(MAKE) --no-print-directory -j$(words unit $(CONFIGS)) unit signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+# The drawn blocks' configurations are short, so they run beside the modulator's, and
+# each one's report is printed when it ends.
+DRAWN := $(filter-out signoff/olenta.toml,$(CONFIGS))
+
+signoff: signoff-olenta $(patsubst signoff/%.toml,signoff-%,$(DRAWN))
+
+signoff-olenta: layout
+	@echo "== signoff run signoff/olenta.toml"
+	@signoff run signoff/olenta.toml
+
+signoff-%: layout
+	@mkdir -p build/logs
+	@signoff run signoff/$*.toml >build/logs/signoff-$*.log 2>&1; code=$$?; \
+	  echo "== signoff run signoff/$*.toml"; cat build/logs/signoff-$*.log; exit $$code
 
 # Drawn blocks, from their Magic scripts; each script runs in build/layout and writes CELL.mag and CELL.gds there.
 # The kit's device generators give subcells the same names in every script, so a script run

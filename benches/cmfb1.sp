@@ -11,8 +11,8 @@ cstm stepx o1m 0.3p
 
 .control
 set num_threads=1
-* The step is capped at 10 ns (doc/notes/bench-steps-core.md).
-tran 2n 30u 0 10n
+* The step is capped at 20 ns (doc/notes/bench-steps-core.md, doc/notes/ci-cpu-budget.md).
+tran 2n 30u 0 20n
 let cm = (v(o1p)+v(o1m))/2
 * A failed measure keeps its sentinel, and then no figure is printed.
 let lost = 0

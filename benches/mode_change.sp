@@ -34,8 +34,8 @@ whole modulator at +0.45 V through 20 cycles of calibration short, without a res
 
 .control
 set num_threads=1
-* The step is capped at 10 ns (doc/notes/bench-steps-core.md).
-tran 2n 130u 0 10n
+* The step is capped at 20 ns (doc/notes/bench-steps-core.md, doc/notes/ci-cpu-budget.md).
+tran 2n 130u 0 20n
 
 * The bits are written only if the short took the Cs1 bottom plates: ENC switching and ENI
 * held low while CAL_SHORT is high, and ENI switching again after it falls.

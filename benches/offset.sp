@@ -9,15 +9,18 @@ input offset of the first integrator before trim, in calibration mode at both in
 * within 40 cycles, which upsets the steps around it. Centring takes an input step, and
 * the bench has two, so the calibration windows come first and normal mode last.
 * CAL_SHORT rises in P2 of that first cycle and the first integrator recovers in
-* calibration mode. Reset holds O1 and the CMFB lines at their working levels, so 6 cycles
-* of recovery read within 0.01 mV of 24 cycles (tt, nominal). Then the windows, 2 steps
+* calibration mode for two cycles. Read pair by pair over 20 cycles at tt and ss_cold, the
+* calibration-mode offset scatters by about 0.003 mV from the first full cycle on, with no
+* settling trend beyond that (doc/notes/ci-cpu-budget.md). Then the windows, 2 steps
 * each: calibration mode at +0.45 V, at -0.45 V, and normal mode at 0 V. Changes are made
 * in P2, when neither the input nor the VCM switches are on. The step that holds an input
 * change reads wrong, and so do the step that holds a mode change and the next one, while
 * the input pins and the bench's VCM settle within a cycle behind 500 Ohm and 100 Ohm.
-* Those steps alone are skipped: a further step after each change moved no reading by more
-* than 0.0015 mV.
-.param recovery=6
+* Those steps alone are skipped. The recovery must stay even: each change then falls in a
+* cycle of negative step, after which the next step is clean. A change in a cycle of
+* positive step leaves about 5 uV in the following step, and an odd recovery read the
+* isolation as 0.018 mV at tt.
+.param recovery=2
 .param first={rstcycles+recovery}
 .param ud=0.45 tcalon={rstcycles*tclk+0.75*tclk}
 .param ustep1=-0.9 tstep1={(first+2)*tclk+0.75*tclk}

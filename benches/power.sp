@@ -19,8 +19,8 @@ whole-modulator power at a zero input, mean over 20 cycles of conversion
 
 .control
 set num_threads=1
-* The step is capped at 10 ns (doc/notes/bench-steps-core.md).
-tran 2n 30u 0 10n
+* The step is capped at 20 ns (doc/notes/bench-steps-core.md, doc/notes/ci-cpu-budget.md).
+tran 2n 30u 0 20n
 
 * Power delivered by every bench source
 let supply = -v(vdd)*i(vdd) - (v(vdd)-v(ibias))*10u

@@ -1,7 +1,7 @@
 * STIMULUS PARAMETERS
 * ud is a differential DC input and amp a differential sine amplitude, both in volts.
-* The sine starts at the end of reset.
-.param ud=0 amp=0 fin=3906.25 rstcycles=3 vcal=0
+* The sine starts at the end of reset, at phase degrees.
+.param ud=0 amp=0 fin=3906.25 phase=0 rstcycles=3 vcal=0
 .param tclk=1u trise=2n
 * start = 0 ramps the supply and the references up from zero over tramp.
 .param start=1 tramp=1n
@@ -23,8 +23,8 @@ ccm vcm 0 10n
 * ustep1 and ustep2 are differential steps added to ud at tstep1 and tstep2. The default
 * times lie after every run, so the input stays at ud.
 .param ustep1=0 tstep1=1 ustep2=0 tstep2=2
-vip inpy 0 sin({0.9+ud/2} {amp/2} {fin} {rstcycles*tclk})
-vim inmy 0 sin({0.9-ud/2} {-amp/2} {fin} {rstcycles*tclk})
+vip inpy 0 sin({0.9+ud/2} {amp/2} {fin} {rstcycles*tclk} 0 {phase})
+vim inmy 0 sin({0.9-ud/2} {-amp/2} {fin} {rstcycles*tclk} 0 {phase})
 vsp inpx inpy pwl(0 0 {tstep1} 0 {tstep1+trise} {ustep1/2} {tstep2} {ustep1/2} {tstep2+trise} {ustep2/2})
 vsm inmx inmy pwl(0 0 {tstep1} 0 {tstep1+trise} {-ustep1/2} {tstep2} {-ustep1/2} {tstep2+trise} {-ustep2/2})
 rip inpx inp 500

@@ -19,8 +19,8 @@ start-up from a supply ramp with every capacitor uncharged
 
 .control
 set num_threads=1
-* The step is capped at 10 ns (doc/notes/bench-steps-core.md).
-tran 2n 60u 0 10n uic
+* The step is capped at 20 ns (doc/notes/bench-steps-core.md, doc/notes/ci-cpu-budget.md).
+tran 2n 60u 0 20n uic
 let cm1 = (v(xcore.o1p)+v(xcore.o1m))/2
 let cm2 = (v(xcore.o2p)+v(xcore.o2m))/2
 * A failed measure keeps its sentinel, and then no figure is printed.

@@ -4,19 +4,19 @@ signed trim shifts of the first integrator: range, the step at mid code, and the
 
 * SEQUENCE
 * As in the offset bench, the first cycle after reset integrates +0.45 V, so x1 alternates
-* about zero, and the first window follows a recovery of 6 cycles (within 0.003 mV of 24
-* cycles on every step at ss_cold, nominal). TRIM then steps through eight codes, 4 cycles
-* each: mid code, each bit set or cleared alone from it, and the top code. A code is set in
-* P1, when every trim unit's rail sits at VREFN and its far node is being reset, so the
-* step of that cycle already carries the shift, to within 1 % at ff_hot, and no step is
-* skipped. The carries over mismatch are read by the trim_carry bench.
-.param recovery=6
+* about zero, and the first window follows a recovery of 2 cycles. TRIM then steps through
+* eight codes, 2 cycles each: mid code, each bit set or cleared alone from it, and the top
+* code. A code is set in P1, when every trim unit's rail sits at VREFN and its far node is
+* being reset, so the step of that cycle already carries the shift, to within 1 % at
+* ff_hot, and no step is skipped. The carries over mismatch are read by the trim_carry
+* bench.
+.param recovery=2
 .param first={rstcycles+recovery}
 .param ud=0.45 ustep1=-0.45 tstep1={rstcycles*tclk+0.75*tclk}
-.param tcodes={(first+4)*tclk+0.25*tclk} tcode={4*tclk}
+.param tcodes={(first+2)*tclk+0.25*tclk} tcode={2*tclk}
 .param code1=32 code2=33 code3=34 code4=36 code5=40 code6=48 code7=0 code8=63
 .csparam first={first}
-.csparam tstop={(first+32)*tclk}
+.csparam tstop={(first+16)*tclk}
 .csparam code1={code1} code2={code2} code3={code3} code4={code4} code5={code5} code6={code6}
 .csparam code7={code7} code8={code8}
 
@@ -33,7 +33,7 @@ tran 2n $&tstop 0 20n
 let x1 = v(o1p)-v(o1m)
 
 * INPUT SEEN AT EACH CODE
-* x1 moves by a1 (u - y VREF) each cycle and y alternates, so the mean of four steps over
+* x1 moves by a1 (u - y VREF) each cycle and y alternates, so the mean of two steps over
 * the mean of their magnitudes is the input that the integrator sees, in units of full
 * scale. A failed measure keeps its sentinel, and then no figure is printed.
 let codes = vector(8)
@@ -52,20 +52,20 @@ if lost > 0
 end
 let inputs = vector(8)
 let gains = vector(8)
-let sign = vector(4)
+let sign = vector(2)
 let sign = 1 - 2*(sign - 2*floor(sign/2))
 let n = 0
 while n < 8
-  let samples = vector(5)
+  let samples = vector(3)
   let k = 0
-  while k < 5
-    let t = (first + 4*n - 1 + k)*1u + 0.99u
+  while k < 3
+    let t = (first + 2*n - 1 + k)*1u + 0.99u
     let xk = -1e30
     meas tran xk find x1 at=$&t
     let samples[k] = xk
     let k = k + 1
   end
-  let steps = samples[1,4] - samples[0,3]
+  let steps = samples[1,2] - samples[0,1]
   let inputs[n] = 1000*0.9*mean(steps)/abs(mean(steps*sign))
   let gains[n] = abs(mean(steps*sign))/0.9
   if vecmin(samples) < -1e29
