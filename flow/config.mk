@@ -2,9 +2,10 @@ FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 
 # DESIGN
-export DESIGN_NAME = olenta_cal
+export DESIGN_NAME = olenta_digital
 export PLATFORM = sky130hd
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/olenta_cal.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/olenta_cal.sv $(PROJECT_DIR)/rtl/olenta_dec.sv \
+                       $(PROJECT_DIR)/rtl/olenta_digital.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -11,6 +11,7 @@ PROJECT = Path(__file__).resolve().parent.parent
 CONFIG = PROJECT / "flow" / "config.mk"
 SLACK_SCRIPT = PROJECT / "flow" / "slack.tcl"
 CORNERS = ("slow", "fast")
+DESIGN = "olenta_digital"
 
 
 def fail(message):
@@ -36,7 +37,7 @@ def make(work, log, *targets):
 
 
 def route_violations(work):
-    report = work / "logs" / "sky130hd" / "olenta_cal" / "base" / "5_2_route.json"
+    report = work / "logs" / "sky130hd" / DESIGN / "base" / "5_2_route.json"
     if not report.is_file():
         fail(f"missing {report}")
     value = json.loads(report.read_text()).get("detailedroute__route__drc_errors")
@@ -77,7 +78,7 @@ def main():
 
     # FLOW
     make(work, work / "flow.log", "finish")
-    results = work / "results" / "sky130hd" / "olenta_cal" / "base"
+    results = work / "results" / "sky130hd" / DESIGN / "base"
     for name in ("6_final.odb", "6_final.spef"):
         if not (results / name).is_file():
             fail(f"missing {results / name}")
@@ -94,6 +95,9 @@ def main():
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {min(slacks[corner, 'setup'] for corner in CORNERS):.2f}")
     print(f"hold_slack_ns = {min(slacks[corner, 'hold'] for corner in CORNERS):.2f}")
+    for corner in CORNERS:
+        for check in ("setup", "hold"):
+            print(f"{check}_slack_{corner}_ns = {slacks[corner, check]:.2f}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl" / "olenta_cal.sv", ROOT / "rtl" / "tb" / "reset_test.sv"]
+SOURCES = [ROOT / "rtl" / "olenta_cal.sv", ROOT / "rtl" / "olenta_dec.sv", ROOT / "rtl" / "olenta_digital.sv",
+           ROOT / "rtl" / "tb" / "reset_test.sv"]
 FIGURES = ("samples", "unknown_outputs", "unknown_state")
 FIGURE = re.compile(r"^(\w+) = (\d+)$")
 FINISH = re.compile(r"^\S+: \$finish called at \d+ \(1ps\)$")
