@@ -15,7 +15,8 @@ uses lvt NMOS and PMOS transmission gates with bottom-plate sampling on delayed 
 edges. A 6-bit capacitive trim array behind a bridge capacitor injects charge at the
 first summing node. The IP is olenta_core, the modulator on transistors, with
 olenta_cal, the calibration logic in SystemVerilog, which shorts the input at start-up,
-counts the bitstream and sets the trim word by a binary search. The datasheet is
+counts the bitstream and sets the trim word by a binary search, and olenta_dec, a sinc3
+decimator that turns the bitstream into words (doc/decimator.md). The datasheet is
 doc/datasheet.md.
 
 ## Block diagram
@@ -42,9 +43,12 @@ doc/datasheet.md.
  +-------------+-----+----------------------------------------------------------+
      CAL_SHORT |     | TRIM[5:0]                                      BS |
  +-------------+-----+---------------------------------------------------v------+
- | olenta_cal (SystemVerilog): shorts the input, sums BS over 32768 cycles,      |
- | binary search of TRIM, seventh window on the neighbouring code                |<--- CLK, RST_N, CAL_START
- +-------------------------------------------------------------------------------+---> CAL_DONE
+ | olenta_digital (SystemVerilog)                                                |
+ |   olenta_cal: shorts the input, sums BS over 32768 cycles, binary search of   |<--- CLK, RST_N, CAL_START
+ |   TRIM, seventh window on the neighbouring code                               |---> CAL_DONE
+ |   olenta_dec: sinc3 decimator of BS by R = 64 to 512, 28-bit words            |<--- DEC_RATIO[1:0]
+ |                                                                               |---> DEC_WORD[27:0], DEC_VALID
+ +-------------------------------------------------------------------------------+
 ```
 
 The blocks, their ports and the clock phases are in doc/blocks.md.

@@ -162,7 +162,8 @@ the trim_step_max row already rejects on transistors, so half that step plus the
 error leaves 0.504 mV against 0.5 mV. With the 0.8 mV carry that the row allows the worst
 residual is 0.400 mV (carry_31_middle).
 
-reset_test samples the outputs 1 ns after every rising edge, 2341 edges in all, in three
+reset_test runs olenta_digital, which also holds the decimator (doc/decimator.md), and
+samples the outputs 1 ns after every rising edge, 2941 edges in all, in three
 parts: known inputs with a search started, a stuck bitstream that aborts followed by a
 restart, and BS unknown (X) from a reset on with a search started. It also counts every
 register that is unknown at the first edge after each reset, and fails the run if there

@@ -42,6 +42,15 @@ olenta_cal (rtl/olenta_cal.sv):
 | trim[5:0] | out | to TRIM5 to TRIM0 of olenta_core | 32 after reset and during an abort |
 | cal_done | out | high after a search that ended normally | rises at edge 230080 of the search |
 
+olenta_dec (rtl/olenta_dec.sv), beside olenta_cal in olenta_digital (rtl/olenta_digital.sv), where its ports carry the prefix dec_:
+
+| Pin | Direction | Function | Timing |
+|---|---|---|---|
+| clk, rst_n, bs | in | shared with olenta_cal | rising edge, asynchronous reset |
+| ratio[1:0] | in | R = 64, 128, 256, 512 for 0 to 3 | sampled at every rising edge, a change restarts the filter |
+| word[27:0] | out | sinc3 sum of the bits, unsigned, 0 to R³ | registered every R clocks, held between |
+| valid | out | high for one clock after each word free of start-up | the clock after the registering edge |
+
 ## Operating conditions
 
 | Quantity | Value | As the testbenches apply it |
@@ -117,7 +126,7 @@ gain 65.5 dB at least (limit 60 dB), Cs1/Ci1 0.19964 to 0.19972 (within 1 % of 0
 trim MSB-to-LSB charge 32.03 to 32.04 (within 1 % of 32), each with DRC and LVS clean.
 
 The synthesised olenta_cal has 770 cells (80 flops) and 6,188 um2 of cells on a die of
-119.4 x 119.4 um at 46 % utilisation (flow run at commit 3754b5c).
+olenta_digital (olenta_cal and olenta_dec) is 222.8 x 222.8 um at 46 % utilisation (flow run on the tree of commit 28b25d2).
 
 ## Bitstream
 
@@ -133,6 +142,25 @@ The SNDR figures of this datasheet come from olenta/sndr.py, which applies sinc3
 corrects its droop in band and takes a 7-term Blackman-Harris FFT.
 `python3 -m olenta.measure sndr FILE --vdd V --t0 T --fin F --cycles N` applies it to an
 ngspice wrdata record of v(bs).
+
+## Decimator
+
+olenta_dec turns BS into words at 1 MHz / R. A bit counts 1 when BS is high and 0 when it
+is low, so a word is the sinc3 sum of the bits, an unsigned integer from 0 to R³, and the
+input is 0.9 V × (2 word − R³) / R³. Its first two words after reset or a change of R hold
+the filter's start-up and are not marked valid, so the first valid word comes 3R clocks
+after the start. doc/decimator.md gives the timing in full.
+
+| R | Output rate | Group delay | Gain at 1 kHz |
+|---|---|---|---|
+| 64 | 15625 S/s | 94.5 us | -0.18 dB |
+| 128 | 7812.5 S/s | 190.5 us | -0.71 dB |
+| 256 (main) | 3906.25 S/s | 382.5 us | -2.87 dB |
+| 512 | 1953.125 S/s | 766.5 us | -12.40 dB, for channels near DC |
+
+From the words at R = 256 the model's -6 dBFS 100 Hz sine at tt gives 92.40 dB SNDR in the
+1 kHz band, the figure that olenta/sndr.py gives on the same bits (dec_bench, commit
+28b25d2). A record of 140544 bits is the shortest that places the tone clear of DC in both.
 
 ## Curves
 
@@ -158,7 +186,7 @@ at ff_hot the SNDR from 92.3 to 92.4 dB.
 | Layout | layout/ota1.tcl, sc1.tcl, trim.tcl, Magic scripts built by `make layout` | ota1, sc1 and trim, DRC and LVS clean |
 | Extracted netlists | build/extracted/, made by signoff from the built layouts (capacitance only) | ota1, sc1 and trim; every bench that holds them simulates them |
 | Model | olenta/model.py, run by olenta/modelbench.py with parameters from block runs at each corner | second-order loop, OTA gains and OTA1 swing, OTA1 settling and slewing, in-band noise, offset and trim |
-| RTL | rtl/olenta_cal.sv, with its cocotb bench, reset test and the stock OpenROAD flow in flow/ | synthesised, placed and routed on sky130hd at slow and fast corners |
+| RTL | rtl/olenta_cal.sv and rtl/olenta_dec.sv in rtl/olenta_digital.sv, with their cocotb benches, reset test and the stock OpenROAD flow in flow/ | synthesised, placed and routed together on sky130hd at slow and fast corners |
 
 Not yet built:
 
@@ -166,4 +194,4 @@ Not yet built:
   their figures are schematic figures with estimated wire loads;
 - a netlist that joins olenta_core with the synthesised olenta_cal, so calibration is
   run on the model and the RTL only, never on transistors with the logic in the loop;
-- the on-chip sinc3 decimator and the buffer for single-ended inputs, which are later work.
+- the buffer for single-ended inputs, which is later work.

@@ -132,7 +132,7 @@ valid words at R = 256 with the routine's window, skirts and harmonic handling, 
 output rate and with the decimator's sinc3 gain corrected. sndr_gap_db is its distance from
 olenta.sndr on the same bits.
 
-Results on this tree, run outside sign-off:
+Results of commit 28b25d2, run outside sign-off (`python3 -m olenta.decbench` and `python3 -m olenta.resettest`):
 
 | Figure | Value |
 |---|---|
@@ -159,7 +159,7 @@ olenta_digital goes through the stock flow with the settings of flow/config.mk (
 fast corners, 5 % derate). DEC_RATIO has the same input budget as BS, and DEC_WORD and
 DEC_VALID the same output budget as TRIM.
 
-`python3 flow/run.py`, run once on this tree with NUM_CORES = 2, gave:
+`python3 flow/run.py`, run once on the tree of commit 28b25d2 with NUM_CORES = 2, gave:
 
 | Figure | Slow (ss, 100 C, 1.60 V) | Fast (ff, −40 C, 1.95 V) |
 |---|---|---|
