@@ -45,7 +45,7 @@ ip135 gp135 0 {100n/0.15}
 xp135 gp135 gp135 sp135 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * The edges are timed by the truncation error at a tenfold reltol, not by a step cap: with a
-* 5 ns cap every figure lies within 0.04 ns of a run capped at 0.1 ns, in a seventh of the
+* 5 ns cap every figure lies within 0.05 ns of a run capped at 0.1 ns, in a seventh of the
 * CPU time of a 0.2 ns cap (doc/notes/ci-cpu-budget.md).
 .options klu reltol=1e-4
 .tran 0.1n 7.2u 0 5n

@@ -283,3 +283,132 @@ CPU-minutes times the machine's 1.8 would give, and they are estimates.
 
 The run still misses the 30-minute aim and the 150 CPU-minutes, and the ci_wall_time row
 stays in signoff/pending with these figures.
+
+## Third round
+
+The landing CI of commit c8fad5b took 2343 s. The run of 3e6370c above shows why the
+wall time stayed long: the sine run, 20 minutes under load, could only start 11.5 minutes
+in, after the 30 offset samples and the other rows ahead of it, and the clock bench and its
+planted fault kept the fault phase at six minutes. Runs beside seven others also cost
+about 1.85 times their CPU time alone on this machine (the offset deck for 4 us at tt:
+14.5 CPU s alone, 16.3 beside one other, 20.3 beside three, 23.8 beside five and 26.8
+beside seven), so every CPU-minute saved alone saves nearly two in CI. This round cuts the
+offset and trim decks, the clock bench and the sine's wall time.
+
+### Recovery of the offset and trim decks
+
+We ran the offset deck at nominal with 20 cycles of recovery and read the
+calibration-mode offset from every pair of consecutive steps, at tt and at ss_cold. From
+the first full cycle in calibration mode on, the pairs scatter by about 0.003 mV and
+drift by about 0.005 mV over 15 cycles, with no settling step that a longer recovery
+would remove:
+
+| Pair (steps of cycles) | tt, mV | ss_cold, mV |
+|---|---|---|
+| 6 and 7 | 0.2268 | 0.2288 |
+| 7 and 8 | 0.2214 | 0.2341 |
+| 8 and 9 | 0.2288 | 0.2304 |
+| 10 and 11 (the old first window) | 0.2275 | 0.2275 |
+| 15 and 16 | 0.2278 | 0.2252 |
+| 22 and 23 | 0.2241 | 0.2265 |
+
+The recovery is now two cycles, so a run is 14 cycles instead of 18. An odd recovery
+must not be used: it places the input change of the deck in a cycle of positive step, and
+that change then leaves about 5 uV in the next step as well, which the single skipped step
+does not cover. With a recovery of 3 the isolation read 0.018 mV at tt. The deck says so.
+
+| Figure | tt, 6 | tt, 2 | ss_cold, 6 | ss_cold, 2 | ff_hot, 6 | ff_hot, 2 |
+|---|---|---|---|---|---|---|
+| offset_mv | 0.2199 | 0.2227 | 0.2233 | 0.2247 | 0.2230 | 0.2248 |
+| cal_pos_mv | 0.2275 | 0.2268 | 0.2275 | 0.2288 | 0.2282 | 0.2291 |
+| cal_neg_mv | 0.2258 | 0.2292 | 0.2254 | 0.2313 | 0.2310 | 0.2248 |
+| mode_gap_mv | 0.0067 | 0.0053 | 0.0032 | 0.0053 | 0.0066 | 0.0022 |
+| isolation_mv | 0.0017 | 0.0024 | 0.0022 | 0.0026 | 0.0028 | 0.0043 |
+
+The largest move is 0.0062 mV on a calibration-mode reading, within the 0.01 mV spread
+of an offset, and the isolation moved by 0.0015 mV at most, within its 0.005 mV. The
+tt and ss_cold columns come from copies of the sign-off run folders at c8fad5b with only
+the recovery changed, ff_hot from `signoff sim signoff/olenta.toml offset --corner
+ff_hot --samples 0` on the new deck. A reset of one cycle read as well, but the benches
+keep the datasheet's three cycles.
+
+The first-integrator trim deck takes the same two-cycle recovery and reads each code from
+two steps instead of four, so it runs 21 cycles instead of 41. The first step of each
+window still holds the code change, as before. `signoff sim signoff/olenta.toml trim`,
+before from the CI run of 3e6370c:
+
+| Figure | tt before | tt after | ff_hot before | ff_hot after |
+|---|---|---|---|---|
+| step_mv | 0.4467 | 0.4467 | 0.4235 | 0.4213 |
+| shift_low_mv | -14.339 | -14.335 | -13.645 | -13.654 |
+| shift_high_mv | 13.899 | 13.900 | 13.225 | 13.238 |
+| range_mv (row: at least 12) | 13.899 | 13.900 | 13.225 | 13.238 |
+| a1 | 0.20037 | 0.20037 | 0.20045 | 0.20045 |
+
+Every figure moved by 0.013 mV or less, within the 0.02 mV spread of a step. The model
+bench runs both decks, and at ff_hot it read 92.29 dB and a residual of 0.2524 mV
+(92.18 dB and 0.2505 mV before) with 164 s in its block runs instead of 545.
+
+### Clock bench
+
+The clock bench capped every step at 0.2 ns for 7.2 us. It now runs at reltol 1e-4 with a
+5 ns cap, and the truncation error sets the step at the edges. Against a run capped at
+0.1 ns at ff_hot, in copies of the run folder of 3e6370c:
+
+| Figure, ns | 0.2 ns cap (CI run of 3e6370c) | 0.1 ns cap | reltol 1e-4, 2 ns cap | reltol 1e-4, 5 ns cap |
+|---|---|---|---|---|
+| t_d_int1_p1 | 8.554 | 8.577 | 8.582 | 8.578 |
+| t_d_int2_p1 | 6.501 | 6.546 | 6.537 | 6.544 |
+| t_d_int1_p2 | 6.903 | 7.489 | 7.489 | 7.486 |
+| t_d_int2_p2 | 6.251 | 6.256 | 6.251 | 6.248 |
+| t_no_int1_p1 | 6.907 | 7.591 | 7.595 | 7.590 |
+| t_no_int2_p1 | 7.593 | 7.589 | 7.598 | 7.597 |
+| t_no_int1_p2 | 8.211 | 8.210 | 8.214 | 8.215 |
+| t_no_int2_p2 | 8.295 | 8.610 | 8.622 | 8.620 |
+| t_d_int1_p1_cal | 8.538 | 8.549 | 8.542 | 8.543 |
+| t_d_int2_p1_cal | 6.544 | 6.546 | 6.530 | 6.541 |
+| t_d_int1_p2_cal | 6.903 | 6.896 | 6.894 | 6.894 |
+| t_d_int2_p2_cal | 6.252 | 6.254 | 6.252 | 6.247 |
+| t_no_int1_p1_cal | 6.946 | 6.939 | 6.947 | 6.946 |
+| t_no_int2_p1_cal | 7.586 | 8.538 | 8.574 | 8.588 |
+| t_no_int1_p2_cal | 8.172 | 8.175 | 8.176 | 8.177 |
+| t_no_int2_p2_cal | 8.294 | 8.285 | 8.291 | 8.295 |
+| t_d (row: at least 3) | 6.251 | 6.254 | 6.251 | 6.247 |
+| t_no (row: at least 5) | 6.907 | 6.939 | 6.947 | 6.946 |
+| CPU s | about 280 | 367 | 49 | 38 |
+
+The 5 ns run lies within 0.05 ns of the 0.1 ns run on every figure. Four figures of the
+0.2 ns run differ by 0.3 to 1 ns from all three others. The bench converts a zero input,
+and that run's bits differed, so other reference selects moved in the timed cycles. Each
+reading is a real edge of the circuit, but the rows' worst figures come from the edges
+that every run shares. The planted fault clkgen_load_on_phase still fails clk_t_no with
+the new deck (-0.955 ns, in a patched copy at ff_hot).
+
+### Sine in two records
+
+The sine bench converted one input period after the sinc3 start-up, 292 cycles in one
+ngspice run, the longest run of CI. The bench (olenta/sinebench.py) now runs two records
+of 164 cycles side by side, one starting the sine at phase 0 and one at 180 degrees, each
+from reset, and fits one sine to both (olenta.sinefit.fit_records). Each record drops the
+two outputs of the sinc3 start-up, so the fit sees the same sixteen output phases as the
+single record did, for 12 % more CPU time and about half the wall time. At tt the
+amplitude error read 0.040 % FS against 0.027 % FS in the CI run of 3e6370c, within the
+few hundredths of a percent that the bits' spread gives this figure
+(doc/notes/bench-steps-core.md), in 731 CPU s for both records run beside other work.
+The old record also ran 12 cycles past the last bit that its fit read.
+
+### Step caps of the other whole-modulator decks
+
+startup, power, cmfb1 and mode_change now cap the step at 20 ns instead of 10 ns. The
+caps were measured for the first three when they were chosen (doc/notes/bench-steps-core.md):
+at 20 ns the start-up times, CMFB recovery times and power stayed within the spread of the
+finer caps, for about a quarter less CPU time. mode_change read 0.076 % FS at tt with the
+20 ns cap against 0.097 % FS before. The dc bench caps its step at 100 ns instead of
+20 ns: on 30 cycles of the +0.45 V run at tt, x1 and x2 stayed within 0.12 mV of the
+20 ns run at every sampling instant until the first bit that differed, for 10 % less CPU
+time.
+
+### Drawn configurations
+
+The three drawn blocks' configurations ran one after another after the modulator's. They
+now run beside it (`make signoff` with make's jobs), each printing its report when it ends.
