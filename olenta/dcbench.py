@@ -13,7 +13,7 @@ from olenta.modelbench import SEED, BiasCheckFailed, block_parameters, signoff_i
 FULL_SCALE = 0.9
 FS = 1e6
 RESET_CYCLES = 3
-SKIP = 20
+SKIP = 4  # bits after reset left out of the window (doc/notes/ci-cpu-budget.md)
 LENGTH = 100
 INPUTS = {'minus_half': -0.45, 'zero': 0.0, 'plus_half': 0.45}
 RUNS_AT_ONCE = min(len(INPUTS), os.cpu_count() or 1)

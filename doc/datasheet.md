@@ -134,7 +134,7 @@ BS is 1 for a positive input. Written as y = 2 BS - 1, its mean over a long reco
 (INP - INM) / 0.9 V, so y = +1 throughout would be +0.9 V and y = -1 throughout -0.9 V.
 The loop is second order with one cycle of delay from the input sample to the bit, and it
 stays stable to at least +-0.7 V (the DC sweep below). After RST_N rises BS is valid at
-every rising CLK edge, and the first 40 bits after a reset are left out of the DC figures
+every rising CLK edge, and the first 4 bits after a reset are left out of the DC figures
 while the integrators settle.
 
 A sinc3 decimator by 16 followed by a low-pass filter with its edge at 1 kHz gives the band.

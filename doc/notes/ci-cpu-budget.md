@@ -412,3 +412,25 @@ time.
 
 The three drawn blocks' configurations ran one after another after the modulator's. They
 now run beside it (`make signoff` with make's jobs), each printing its report when it ends.
+
+### dc window
+
+The dc runs now skip 4 bits after reset instead of 20, so a run is 108 cycles instead of
+124. Reset leaves both integrators empty with O1 at its working common mode (reset bench),
+so the loop starts at once. Error in % FS of the same bits of the CI run of 3e6370c, read
+with the window of 100 bits starting after the skip given:
+
+| Corner, input | 0 | 2 | 4 | 6 | 8 | 10 | 12 | 15 | 20 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, -0.45 V | 0.051 | 0.046 | 0.015 | 0.005 | 0.031 | 0.031 | 0.005 | 0.010 | 0.010 |
+| tt, 0 V | 0.031 | 0.031 | 0.010 | 0.010 | 0.010 | 0.000 | 0.020 | 0.020 | 0.041 |
+| tt, +0.45 V | 0.005 | 0.015 | 0.005 | 0.015 | 0.036 | 0.046 | 0.046 | 0.046 | 0.041 |
+| ss_cold, -0.45 V | 0.056 | 0.066 | 0.056 | 0.066 | 0.087 | 0.087 | 0.076 | 0.087 | 0.036 |
+| ss_cold, 0 V | 0.005 | 0.005 | 0.036 | 0.036 | 0.066 | 0.066 | 0.097 | 0.112 | 0.188 |
+| ss_cold, +0.45 V | 0.102 | 0.112 | 0.142 | 0.148 | 0.163 | 0.204 | 0.234 | 0.229 | 0.341 |
+| ff_hot, -0.45 V | 0.092 | 0.132 | 0.137 | 0.153 | 0.178 | 0.168 | 0.132 | 0.148 | 0.132 |
+| ff_hot, 0 V | 0.051 | 0.041 | 0.061 | 0.061 | 0.081 | 0.071 | 0.092 | 0.076 | 0.061 |
+| ff_hot, +0.45 V | 0.076 | 0.056 | 0.056 | 0.076 | 0.076 | 0.056 | 0.056 | 0.071 | 0.046 |
+
+No start-up transient stands out of the window's own spread, even with no bit skipped,
+because the sinc3 window weighs its first and last bits least.
