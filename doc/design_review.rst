@@ -281,3 +281,20 @@ short and the reset.
      - Open: a circuit slip that passes every bias check and moves the model's sndr or
        residual past its limit.
      - not yet covered
+   * - 27
+     - The plan gives 11.8 dB of sinc3 droop at 1 kHz for R = 512. The sinc3 gain there
+       is -12.40 dB, and 1 kHz lies above that setting's Nyquist frequency of 976.6 Hz.
+     - minor
+     - doc/decimator.md and the datasheet give -12.40 dB and keep R = 512 for channels
+       near DC. R = 256 stays the main setting.
+     - ``dec_bench`` (words equal to the integer twin at every ratio, SNDR from the words
+       at R = 256)
+   * - 28
+     - The offset deck skips one step after its input change. That covers the change only
+       when it falls in a cycle of negative step: in a cycle of positive step it leaves
+       about 5 uV in the next step too, and a recovery of 3 cycles read the isolation as
+       0.018 mV at tt.
+     - minor
+     - The recovery stays even (2 cycles), which the deck states
+       (doc/notes/ci-cpu-budget.md, "Third round").
+     - ``offset`` rows at every corner and over the 30 samples
