@@ -16,11 +16,13 @@ RESET_CYCLES = 3
 SKIP = 4  # bits after reset left out of the window (doc/notes/ci-cpu-budget.md)
 LENGTH = 100
 INPUTS = {'minus_half': -0.45, 'zero': 0.0, 'plus_half': 0.45}
-RUNS_AT_ONCE = min(len(INPUTS), os.cpu_count() or 1)
+# The runs go one after another: three at once in each corner's sign-off slot put 16
+# processes on 8 cores and raised every run's CPU time by about a fifth.
+RUNS_AT_ONCE = 1
 
-# The step is capped at 100 ns, not at the 2 ns print step, since the loop is settled in
-# the quiet part of each half cycle, and the KLU solver is used: the densities move within
-# their spread (doc/notes/bench-steps-offset-trim-dc-model.md, doc/notes/ci-cpu-budget.md).
+# The step is capped at 20 ns, not at the 2 ns print step, and the KLU solver is used: the
+# densities move within their spread (doc/notes/bench-steps-offset-trim-dc-model.md,
+# doc/notes/ci-cpu-budget.md). A 100 ns cap moved them by up to 0.9 % FS.
 DECK = """whole modulator at a DC input of {u} V
 .include {header}
 .include {netlist}
@@ -32,7 +34,7 @@ DECK = """whole modulator at a DC input of {u} V
 .options klu
 .control
 set num_threads=1
-tran 2n {stop}u 0 100n
+tran 2n {stop}u 0 20n
 wrdata {folder}/bs.txt v(bs)
 .endc
 .end

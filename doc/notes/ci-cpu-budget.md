@@ -403,10 +403,10 @@ startup, power, cmfb1 and mode_change now cap the step at 20 ns instead of 10 ns
 caps were measured for the first three when they were chosen (doc/notes/bench-steps-core.md):
 at 20 ns the start-up times, CMFB recovery times and power stayed within the spread of the
 finer caps, for about a quarter less CPU time. mode_change read 0.076 % FS at tt with the
-20 ns cap against 0.097 % FS before. The dc bench caps its step at 100 ns instead of
-20 ns: on 30 cycles of the +0.45 V run at tt, x1 and x2 stayed within 0.12 mV of the
-20 ns run at every sampling instant until the first bit that differed, for 10 % less CPU
-time.
+20 ns cap against 0.097 % FS before. The dc bench keeps its 20 ns cap. A 100 ns cap kept
+x1 and x2 within 0.12 mV of the 20 ns run at every sampling instant of 30 cycles at tt
+until the first bit that differed, for 10 % less CPU time, but in the CI run below it read
+DC errors of up to 0.977 % FS (doc/notes/dc-step-cap.md), so it was taken back.
 
 ### Drawn configurations
 
