@@ -14,9 +14,9 @@ of commit ac1f2f4 then read these DC errors, with the window 4 bits after reset:
 The rows were met, but the bits of the 20 ns runs give at most 0.15 % FS from any window
 start (doc/notes/ci-cpu-budget.md), so the cap moved the figures far beyond their spread.
 The short check compared states only until the bits parted, and so could not show an
-error that builds up over a hundred cycles. The cause is that a long step in the quiet
-part of a half cycle misses part of the slow settling that follows the charge transfer,
-and that error lands in every cycle.
+error that builds up over a hundred cycles. We did not trace the mechanism further. The
+two runs differ only in the steps taken in the quiet part of each half cycle, so the error
+comes from there and lands in every cycle.
 
 Fix: the cap is 20 ns again. A cap on a bench that reads a density is judged on the
 density over its whole window, never on the states of a few cycles.
