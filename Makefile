@@ -16,8 +16,8 @@ test: setup
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn blocks' configurations are short, so they run beside the modulator's, and
-# each one's report is printed when it ends.
+# The drawn blocks' configurations are short, so they run beside the modulator's on two
+# cores each, and each one's report is printed when it ends.
 DRAWN := $(filter-out signoff/olenta.toml,$(CONFIGS))
 
 signoff: signoff-olenta $(patsubst signoff/%.toml,signoff-%,$(DRAWN))
@@ -28,7 +28,7 @@ signoff-olenta: layout
 
 signoff-%: layout
 	@mkdir -p build/logs
-	@signoff run signoff/$*.toml >build/logs/signoff-$*.log 2>&1; code=$$?; \
+	@signoff run -j 2 signoff/$*.toml >build/logs/signoff-$*.log 2>&1; code=$$?; \
 	  echo "== signoff run signoff/$*.toml"; cat build/logs/signoff-$*.log; exit $$code
 
 # Drawn blocks, from their Magic scripts; each script runs in build/layout and writes CELL.mag and CELL.gds there.
