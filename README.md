@@ -56,13 +56,15 @@ The blocks, their ports and the clock phases are in doc/blocks.md.
 ## Results
 
 All figures come from one run of the test command, `make test`, in a clean clone of
-commit 3e6370c on 2026-12-24 with an empty HOME (`.ci/run`, 2260 s and 236.6 CPU-minutes;
-report in build/signoff/olenta/report.json). Every row measured in that run was met. Its
-flow bench did not run to its end, because make test's job flags reached the stock flow,
-so that run ended in SIGNOFF FAIL for olenta and did not go on to the drawn blocks'
-configurations. After the mend (commit dff25be) the flow bench, run alone with make's job
-flags set, met its three rows with the figures below, and signoff/sc1.toml,
-signoff/trim.toml and signoff/ota1.toml each ended in SIGNOFF PASS when run alone.
+commit ac1f2f4 on 2026-12-24 with an empty HOME (`.ci/run`, 2385 s and 244.9 CPU-minutes;
+report in build/signoff/olenta/report.json). It ended in SIGNOFF PASS for olenta, ota1, sc1
+and trim, with every row met and all four planted faults of olenta caught. Its dc bench ran
+with a 100 ns step cap that moved the DC errors beyond their spread (doc/notes/dc-step-cap.md),
+so the cap is 20 ns again and the two dc rows below come from the bits of the 20 ns runs,
+read with the window of the present bench: at ff_hot from `signoff sim signoff/olenta.toml dc
+--corner ff_hot` at commit b761aa6, whose bits equal those of the CI run of 3e6370c, and at tt
+and ss_cold from the bits of that CI run. The model's agreement at tt and ss_cold was not run
+again with the 20 ns cap.
 ota1, sc1 and trim are drawn, and every bench that holds them simulates their extracted
 netlists (Magic, capacitance only). bias, ota2, sc2, the comparator, clkgen and refsel are
 schematics with junction areas and estimated wire loads (doc/blocks.md, "Floorplan and
@@ -80,47 +82,48 @@ estimate from .noise, because ngspice has no periodic noise analysis.
 | First-integrator settling to 0.05 % | at most 350 ns | 183.0 ns (ss_cold) | ss_cold only | extracted | 157 | settling |
 | OTA1 phase margin, worse of P1 and P2 | at least 55 deg | 75.95 deg (ss_cold) | 75.95 to 90.89 | extracted | 82.5 (voltage injection only) | ota1_loop |
 | OTA2 phase margin, worse of P1 and P2 | at least 55 deg | 84.56 deg (ff_hot) | 84.56 to 86.78 | schematic | 84.5 | ota2_loop |
-| Input offset before trim, 30 mismatch samples | within 12 mV | 0.387 mV (tt, sample 10) | 0.067 to 0.387 | extracted | 0.66 | offset |
-| Trim range, smaller end | at least 12 mV | 13.23 mV (ff_hot) | 13.23 to 14.54 | extracted | 14.45 | trim |
+| Input offset before trim, 30 mismatch samples | within 12 mV | 0.389 mV (tt, sample 10) | 0.068 to 0.389 | extracted | 0.66 | offset |
+| Trim range, smaller end | at least 12 mV | 13.24 mV (ff_hot) | 13.24 to 14.55 | extracted | 14.45 | trim |
 | Power at 1.8 V, 27 C | at most 0.72 mW | 0.223 mW (tt) | tt only | extracted | 0.216 | power |
 | OTA1 CMFB recovery | at most 10 us | 0.5 us (every corner, the bench's half-cycle resolution) | 0.5 | extracted | 4.74 (smaller step, reset recovery still running) | cmfb1 |
 | OTA2 CMFB recovery | at most 10 us | 0.078 us (ff_hot) | 0.074 to 0.078 | schematic | 0.078 | cmfb2 |
-| Start-up from a supply ramp | at most 50 us | 23.95 us (tt) | 22.95 to 23.95 | extracted | 24.95 | startup |
-| Slow sine amplitude error, whole modulator | at most 1 % FS | 0.027 % FS (tt) | tt only | extracted | 0.037 | sine |
-| DC error at 0 and 0.45 V of either sign, whole modulator | at most 1 % FS | 0.341 % FS (ss_cold) | 0.010 to 0.341 | extracted | 0.112 (150-cycle window) | dc |
-| SNDR, -6 dBFS 100 Hz sine, 1 kHz band | at least 80 dB (stretch 86) | 92.23 dB (ff_hot) | 92.23 to 93.94 | model, extracted blocks | not run | model |
-| Residual offset after calibration, offsets over the trim range | at most 0.5 mV | 0.267 mV (ss_cold) | 0.248 to 0.267 | model, search on the calibration-mode offset | not run | model |
-| Model against transistors, DC density at 0 and 0.45 V of either sign | at most 1 % FS | 0.366 % FS (ss_cold) | 0 to 0.366 | model and extracted | not run | dc |
+| Start-up from a supply ramp | at most 50 us | 24.95 us (ss_cold) | 22.95 to 24.95 | extracted | 24.95 | startup |
+| Slow sine amplitude error, whole modulator | at most 1 % FS | 0.040 % FS (tt, two half-period records) | tt only | extracted | 0.037 | sine |
+| DC error at 0 and 0.45 V of either sign, whole modulator | at most 1 % FS | 0.142 % FS (ss_cold, bits of the CI run of 3e6370c) | 0.005 to 0.142 | extracted | 0.112 (150-cycle window) | dc |
+| SNDR, -6 dBFS 100 Hz sine, 1 kHz band | at least 80 dB (stretch 86) | 92.29 dB (ff_hot) | 92.29 to 93.96 | model, extracted blocks | not run | model |
+| Residual offset after calibration, offsets over the trim range | at most 0.5 mV | 0.265 mV (tt) | 0.252 to 0.265 | model, search on the calibration-mode offset | not run | model |
+| Model against transistors, DC density at 0 and 0.45 V of either sign | at most 1 % FS | 0.249 % FS (ff_hot, the dc run at b761aa6; tt and ss_cold not run again) | 0.041 to 0.249 | model and extracted | not run | dc |
 | Calibration bench, cases that fail | 0 | 0 (one listed miss, doc/calibration.md) | 33 cases | RTL, Icarus | not run | cal_bench |
-| Output bits X or Z after reset | 0 | 0 | 2341 samples | RTL, Icarus | not run | reset_test |
-| Route violations, stock OpenROAD flow | 0 | 0 (flow run at dff25be, see below) | sky130hd | gates | not run | flow |
-| Setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 385.21 ns (slow, flow run at dff25be) | 385.21 to 395.56 | gates | not run | flow |
-| Hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.17 ns (fast, flow run at dff25be) | 0.17 to 0.67 | gates | not run | flow |
+| Output bits X or Z after reset | 0 | 0 | 2941 samples of olenta_digital | RTL, Icarus | not run | reset_test |
+| Route violations, stock OpenROAD flow | 0 | 0 | olenta_digital on sky130hd | gates | not run | flow |
+| Setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 373.14 ns (slow) | 373.14 to 392.06 | gates | not run | flow |
+| Hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.16 ns (fast) | 0.16 to 0.63 | gates | not run | flow |
 | Input switch R_on C, 0.45 to 1.35 V (project row) | at most 30 ns | 24.6 ns (ss_cold) | ss_cold only | one switch | 23.2 | ron |
 | t_d at the switch gates, both modes (project row) | at least 3 ns | 6.25 ns (ff_hot) | ff_hot only | extracted | 4.43 (at clkgen's outputs) | clkgen |
-| t_no at the switch gates, both modes (project row) | at least 5 ns | 6.91 ns (ff_hot) | ff_hot only | extracted | 6.13 (at clkgen's outputs) | clkgen |
+| t_no at the switch gates, both modes (project row) | at least 5 ns | 6.95 ns (ff_hot) | ff_hot only | extracted | 6.13 (at clkgen's outputs) | clkgen |
 | Comparator decision at 1 mV (project row) | at most 10 ns | 2.49 ns (ss_cold) | 0.92 to 2.49 | schematic | 2.45 | comparator |
 | Overlap of VREFP and VREFN selects (project row) | 0 ns | 0 ns | 0 at every corner | schematic | 0 | refsel |
 | BS bits latched wrong, reset included (project row) | 0 | 0 | 0 at every corner | schematic | 0 | refsel |
-| Trim step from code 32 to 33, signed (project row) | at least 0.1 mV | 0.423 mV (ff_hot) | 0.423 to 0.467 | extracted | 0.489 (six-step measure) | trim |
+| Trim step from code 32 to 33, signed (project row) | at least 0.1 mV | 0.421 mV (ff_hot) | 0.421 to 0.469 | extracted | 0.489 (six-step measure) | trim |
 | Smallest trim step at the carries, 30 samples (project row) | at least 0.1 mV | 0.424 mV (sample 27) | 0.424 to 0.443 | sc1 and trim extracted, summing nodes held | not run | trim_carry |
 | Largest trim step at the carries, 30 samples (project row) | at most 0.8 mV | 0.453 mV (sample 18) | 0.450 to 0.453 | sc1 and trim extracted, summing nodes held | not run | trim_carry |
-| Smallest trim step at the carries, nominal (project row) | at least 0.1 mV | 0.412 mV (ff_hot, `signoff sim ... trim_carry --samples 0` at 36f7ebd) | 0.412 to 0.454 | sc1 and trim extracted, summing nodes held | not run | trim_carry |
-| Largest trim step at the carries, nominal (project row) | at most 0.8 mV | 0.475 mV (ss_cold, the same run) | 0.428 to 0.475 | sc1 and trim extracted, summing nodes held | not run | trim_carry |
-| Offset in normal mode less offset in calibration mode (project row) | at most 0.1 mV | 0.0067 mV (tt) | 0.0032 to 0.0067 | extracted | not run | offset |
-| The same, 30 mismatch samples (project row) | at most 0.1 mV | 0.025 mV (sample 10) | 0.0001 to 0.025 | extracted | not run | offset |
-| Calibration-mode offset at +0.45 V less at -0.45 V (project row) | at most 0.05 mV | 0.0028 mV (ff_hot) | 0.0017 to 0.0028 | extracted | not run | offset |
-| The same, 30 mismatch samples (project row) | at most 0.05 mV | 0.010 mV (sample 25) | 0.00005 to 0.010 | extracted | not run | offset |
-| O1 common mode at the first P1 after a three-cycle reset (project row) | within 20 mV of VCM | 7.81 mV (ss_cold, from a full start, `signoff sim ... reset` at 45e23dd) | 0.72 to 7.81 | extracted | not run | reset |
-| x1 at the first P1 after a three-cycle reset (project row) | at most 5 mV | 0.023 mV (tt, from a full start, at 45e23dd) | 0.006 to 0.023 | extracted | not run | reset |
-| DC error at +0.45 V after 20 cycles of calibration short, no reset (project row) | at most 1 % FS | 0.097 % FS (tt) | tt only | extracted | not run | mode_change |
+| Smallest trim step at the carries, nominal (project row) | at least 0.1 mV | 0.412 mV (ff_hot) | 0.412 to 0.454 | sc1 and trim extracted, summing nodes held | not run | trim_carry |
+| Largest trim step at the carries, nominal (project row) | at most 0.8 mV | 0.475 mV (ss_cold) | 0.428 to 0.475 | sc1 and trim extracted, summing nodes held | not run | trim_carry |
+| Offset in normal mode less offset in calibration mode (project row) | at most 0.1 mV | 0.0053 mV (ss_cold) | 0.0022 to 0.0053 | extracted | not run | offset |
+| The same, 30 mismatch samples (project row) | at most 0.1 mV | 0.032 mV (sample 9) | 0.0006 to 0.032 | extracted | not run | offset |
+| Calibration-mode offset at +0.45 V less at -0.45 V (project row) | at most 0.05 mV | 0.0043 mV (ff_hot) | 0.0024 to 0.0043 | extracted | not run | offset |
+| The same, 30 mismatch samples (project row) | at most 0.05 mV | 0.013 mV (sample 25) | 0.00009 to 0.013 | extracted | not run | offset |
+| O1 common mode at the first P1 after a three-cycle reset (project row) | within 20 mV of VCM | 7.81 mV (ss_cold, from a full start) | 0.72 to 7.81 | extracted | not run | reset |
+| x1 at the first P1 after a three-cycle reset (project row) | at most 5 mV | 0.023 mV (tt, from a full start) | 0.006 to 0.023 | extracted | not run | reset |
+| DC error at +0.45 V after 20 cycles of calibration short, no reset (project row) | at most 1 % FS | 0.076 % FS (tt) | tt only | extracted | not run | mode_change |
 | Bias checks failed in the model bench's block runs (project row) | 0 | 0 | 0 at every corner | extracted | not run | model |
+| Decimator words against the integer twin, cases that fail (project row) | 0 | 0 | 18 cases | RTL, Icarus | not run | dec_bench |
+| SNDR from the decimator's words at R = 256, model's -6 dBFS 100 Hz sine (project row) | at least 80 dB | 92.40 dB | tt only | RTL and model | not run | dec_bench |
+| The same against the SNDR routine on the same bits (project row) | at most 1 dB | 0.00 dB | tt only | RTL and model | not run | dec_bench |
 
 The drawn blocks have their own configurations, each with DRC (the kit's KLayout deck and
 Magic), LVS (Magic and Netgen) and one row on the extracted block. Each ended in SIGNOFF
-PASS with the figures below when run alone (`signoff run signoff/CELL.toml`) on the
-working tree the same day, whose blocks and their benches are those of commit 71a3255 and of
-the run above:
+PASS in the run above, with the figures below:
 
 | Block | Size | Area | Row | tt | ss_cold | ff_hot | Picture |
 |---|---|---|---|---|---|---|---|
@@ -238,21 +241,20 @@ signoff/pending, and the run then ends in SIGNOFF OPEN.
 The whole modulator (olenta_core with ota1, sc1 and trim extracted, their dummies and
 fingers included) took 2.5 s per clock cycle in a 30-cycle power run at tt alone on the
 8-core development machine of commit e39605e, against 1.5 s with every block a schematic.
-The machine of the run above is slower: the offset deck at tt took 170 s of CPU there
-against 95 s in the design review's measurement, so the same work costs about 1.8 times
-as much, and inside the run above the whole modulator took 2.51 to 2.65 s of CPU per cycle
-in the dc bench.
+On the machine of the run below a run alone costs about what it cost in the design
+review's measurement, but beside seven others it takes about 1.85 times its CPU time alone
+(doc/notes/ci-cpu-budget.md, "Third round").
 
-The CI run of 3e6370c took 2260 s and 236.6 CPU-minutes on 8 cores, of which the
-specification check took 1882 s and the planted faults 367 s. The run of 71a3255, with the
-same benches as fbe6d6a (1893 s on its machine), would cost about 1.8 times its 205
-CPU-minutes here. Where the time went and every change, with each figure before and after,
-is in doc/notes/ci-cpu-budget.md: the carries over mismatch are read on sc1 and trim alone,
-the first-integrator trim deck runs at the three corners only with eight codes, an offset
-window holds two steps, the dc window starts 20 cycles after reset, every transient of the
-whole modulator and of the first integrator solves with KLU, the calibration bench plays
-its bits from a memory, and the unit tests run beside the sign-off. By run folder, the 33
-offset runs took 74 minutes, the dc bench 36 (three runs at once for part of it), the model
-bench 33, the sine bench 20 and the trim bench 15. The sine run is the longest single run,
-and it starts only when the runs of the rows before its own are under way, 11.5 minutes
-into the specification check.
+The CI run of ac1f2f4 took 2385 s and 244.9 CPU-minutes on 8 cores, against the 30-minute
+aim and 150 CPU-minutes, so the CI budget is still missed (signoff/pending). Where the time
+went and every change, with each figure before and after, is in doc/notes/ci-cpu-budget.md.
+The offset and trim decks now recover for two cycles after reset and read each code from
+two steps, the clock bench times its edges by a tenfold reltol instead of a 0.2 ns cap, the
+sine is read from two records of half a period run side by side, the dc window starts 4
+bits after reset, and the drawn blocks' configurations run beside the modulator's. Those
+cuts took 20 to 80 % off their runs alone, but the runs inside the benches (three dc inputs
+at once in each corner's slot, the two sine records, the flow's two threads and the drawn
+configurations) put up to 16 processes on the 8 cores, and the whole modulator then took
+2.9 to 3.0 s of CPU per cycle against 2.5 in the run of 3e6370c. By run folder the 33 offset
+runs took 67 minutes, the dc bench 46, the model bench 37, trim_carry 20, startup 20 and
+the sine 19. The dc runs now go one after another in each corner's slot.
