@@ -434,3 +434,54 @@ with the window of 100 bits starting after the skip given:
 
 No start-up transient stands out of the window's own spread, even with no bit skipped,
 because the sinc3 window weighs its first and last bits least.
+
+### The CI run of ac1f2f4
+
+A clean clone of commit ac1f2f4 with an empty HOME took 2385 s and 244.9 CPU-minutes
+(user 14579 s, system 112 s) and ended in SIGNOFF PASS for olenta, ota1, sc1 and trim,
+with all four planted faults of olenta caught in 180 s. By run folder:
+
+| Bench | Runs | Minutes | Started, min into the check | Ended |
+|---|---|---|---|---|
+| offset | 33 | 66.8 | 0.3 | 34.4 |
+| dc | 3 | 46.3 | 11.4 | 27.4 |
+| model | 3 | 37.2 | 12.6 | 29.3 |
+| trim_carry | 33 | 20.1 | 28.4 | 32.6 |
+| startup | 3 | 20.0 | 10.5 | 17.7 |
+| sine | 1 (two records) | 19.2 | 11.1 | 30.3 |
+| flow | 1 | 12.2 | 24.3 | 36.5 |
+| trim | 3 | 10.2 | 7.2 | 12.6 |
+| mode_change | 1 | 8.4 | 26.5 | 34.9 |
+| cal_bench | 1 | 6.6 | 17.7 | 24.3 |
+| cmfb1 | 3 | 6.3 | 8.5 | 11.1 |
+| cmfb2 | 3 | 5.3 | 9.2 | 11.9 |
+| clkgen | 1 | 1.7 | 27.0 | 28.7 |
+| dec_bench | 1 | 0.8 | 32.8 | 33.7 |
+| every other bench | 27 | 9.3 | | |
+
+The runs alone got cheaper, but the machine was oversubscribed: each corner's dc slot ran
+its three inputs at once, the sine its two records, the flow two threads for the larger
+digital top, and the drawn blocks' configurations ran beside with eight jobs each, up to
+16 processes on 8 cores (load average 16.7). The whole modulator took 2.90 to 3.02 s of CPU
+per cycle in the dc bench against 2.51 to 2.65 before, the offset deck 8.4 s per cycle in
+the model bench against 6.1, and startup and trim_carry took 20 minutes each against 11.5
+and 11.4. So the CPU time went up from 236.6 to 244.9 minutes and the wall time from 2343
+to 2385 s. After this run the dc inputs go one after another in their slot and the drawn
+configurations run on two cores each. That change was not measured in a whole CI run.
+
+### What each change of this round costs
+
+Estimates of CPU-minutes in one CI run, from the runs of this round alone or side by side,
+times 1.85 for a run beside seven others, negative for a saving:
+
+| Change | Runs in a CI run | CPU s a run, before and after | CPU-minutes |
+|---|---|---|---|
+| offset deck, recovery of 2 cycles | 39 (offset, dc, model) | about 58 and 45 (tt, alone) | about -16 |
+| trim deck, two steps a code and recovery of 2 | 6 (trim, model) | about 140 and 72 (alone) | about -13 |
+| clock bench at reltol 1e-4 and a 5 ns cap | 2 (with the fault run) | about 280 and 38 (side by side) | about -15 |
+| sine in two half-period records | 1 | 292 and 328 cycles | about +2 |
+| dc window 4 bits after reset | 3 | 372 and 324 cycles | about -6 |
+| 20 ns cap on startup, power, cmfb1 and mode_change | 8 | about a quarter less | about -6 |
+| decimator bench, its fault run and the larger flow | 3 | new, 36 s and 36 s; flow 628 s alone | about +5 |
+| runs inside benches and configurations beside the check | | about a fifth more CPU for every run | about +40 |
+| dc inputs one after another, drawn configurations on two cores | | not measured | expected to take back most of the line above |
