@@ -51,6 +51,10 @@ venb enb 0 0
 vcb calb 0 0
 vdb vdd vddb 0
 xbuf vin inp inm vcm vrefp vrefn ibias en enb calb vddb 0 sebuf
+* The poly resistors' voltage terms can lead the operating point to a false solution, so
+* the gain network starts from its working levels.
+.nodeset v(xbuf.nm)=0.7 v(xbuf.np)=0.7 v(xbuf.cms)=0.9 v(xbuf.vf)={vin} v(xbuf.vzf)=0.55
++ v(xbuf.xop)=0.9 v(xbuf.xom)=0.9 v(inp)=0.9 v(inm)=0.9
 
 * MODULATOR
 xclk clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db cmpclk rst vdd 0 clkgen

@@ -77,10 +77,10 @@ wrong trim word. The cycle-by-cycle timing is in doc/calibration.md.
 
 Every figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), or over the 30 fixed-seed
-mismatch samples at tt where the row says so, from the CI run of commit 3e6370c
-(`make test` in a clean clone). Every row of that run was met. Its flow bench failed to run,
-because make test's job flags reached the stock flow, and the flow rows below come from the
-flow run after that was mended (commit dff25be). "Extracted" means that ota1, sc1 and trim
+mismatch samples at tt where the row says so, from the CI run of commit ac1f2f4
+(`make test` in a clean clone), in which every row was met. The two DC rows come from the
+bits of the dc bench's 20 ns runs (README, "Results"), since that run's dc bench had a
+step cap that was taken back. "Extracted" means that ota1, sc1 and trim
 are simulated from their extracted layouts and the other blocks from their schematics,
 "model" that the figure comes from the Python error model with parameters from block runs
 at the same corner. Noise is an estimate from .noise, because ngspice has no periodic noise
@@ -92,34 +92,36 @@ analysis.
 | First-integrator settling to 0.05 % | at most 350 ns | 183.0 ns | ss_cold | extracted |
 | OTA1 phase margin with integrator load | at least 55 deg | 75.95 deg | ss_cold | extracted |
 | OTA2 phase margin with integrator load | at least 55 deg | 84.56 deg | ff_hot | schematic |
-| Input offset before trim, 30 samples | within +-12 mV | 0.387 mV | tt, sample 10 | extracted |
-| Offset in normal mode less offset in calibration mode | at most 0.1 mV | 0.025 mV | tt, sample 10 | extracted |
-| Calibration-mode offset at +0.45 V less at -0.45 V input | at most 0.05 mV | 0.010 mV | tt, sample 25 | extracted |
-| Trim range, smaller end | at least 12 mV | 13.23 mV | ff_hot | extracted |
-| Residual offset after calibration | at most 0.5 mV | 0.267 mV | ss_cold | model, search on the calibration-mode offset, trim steps extracted |
-| SNDR, -6 dBFS 100 Hz sine, 1 kHz band | at least 80 dB (stretch 86 dB) | 92.23 dB | ff_hot | model |
-| Model against transistors, DC density at 0 and +-0.45 V | at most 1 % FS | 0.366 % FS | ss_cold | model and extracted |
+| Input offset before trim, 30 samples | within +-12 mV | 0.389 mV | tt, sample 10 | extracted |
+| Offset in normal mode less offset in calibration mode | at most 0.1 mV | 0.032 mV | tt, sample 9 | extracted |
+| Calibration-mode offset at +0.45 V less at -0.45 V input | at most 0.05 mV | 0.013 mV | tt, sample 25 | extracted |
+| Trim range, smaller end | at least 12 mV | 13.24 mV | ff_hot | extracted |
+| Residual offset after calibration | at most 0.5 mV | 0.265 mV | tt | model, search on the calibration-mode offset, trim steps extracted |
+| SNDR, -6 dBFS 100 Hz sine, 1 kHz band | at least 80 dB (stretch 86 dB) | 92.29 dB | ff_hot | model |
+| Model against transistors, DC density at 0 and +-0.45 V | at most 1 % FS | 0.249 % FS | ff_hot (tt and ss_cold not run with the 20 ns cap) | model and extracted |
 | Power at 1.8 V, 27 C | at most 0.72 mW | 0.223 mW | tt | extracted |
 | OTA1 CMFB recovery from a common-mode step | at most 10 us | 0.5 us (the bench's resolution) | every corner | extracted |
 | OTA2 CMFB recovery from a common-mode step | at most 10 us | 0.078 us | ff_hot | schematic |
-| Start-up from a supply ramp | at most 50 us | 23.95 us | tt | extracted |
-| O1 common mode at the first P1 after a three-cycle reset from full integrators | within 20 mV of VCM | 7.81 mV | ss_cold | extracted, `signoff sim` at commit 45e23dd |
-| x1 at the first P1 after a three-cycle reset from full integrators | at most 5 mV | 0.023 mV | tt | extracted, `signoff sim` at commit 45e23dd |
-| Slow sine amplitude error, whole modulator | at most 1 % FS | 0.027 % FS | tt | extracted |
-| DC error at 0 and +-0.45 V, whole modulator | at most 1 % FS | 0.341 % FS | ss_cold | extracted |
-| DC error at +0.45 V after 20 cycles of calibration short, no reset | at most 1 % FS | 0.097 % FS | tt | extracted |
+| Start-up from a supply ramp | at most 50 us | 24.95 us | ss_cold | extracted |
+| O1 common mode at the first P1 after a three-cycle reset from full integrators | within 20 mV of VCM | 7.81 mV | ss_cold | extracted |
+| x1 at the first P1 after a three-cycle reset from full integrators | at most 5 mV | 0.023 mV | tt | extracted |
+| Slow sine amplitude error, whole modulator | at most 1 % FS | 0.040 % FS | tt | extracted |
+| DC error at 0 and +-0.45 V, whole modulator | at most 1 % FS | 0.142 % FS | ss_cold | extracted |
+| DC error at +0.45 V after 20 cycles of calibration short, no reset | at most 1 % FS | 0.076 % FS | tt | extracted |
 | Input switch R_on C, 0.45 to 1.35 V | at most 30 ns | 24.6 ns | ss_cold | schematic, one switch |
 | Delay t_d at the switch gates, both modes | at least 3 ns | 6.25 ns | ff_hot | extracted |
-| Non-overlap t_no at the switch gates, both modes | at least 5 ns | 6.91 ns | ff_hot | extracted |
+| Non-overlap t_no at the switch gates, both modes | at least 5 ns | 6.95 ns | ff_hot | extracted |
 | Comparator decision at 1 mV | at most 10 ns | 2.49 ns | ss_cold | schematic |
 | Overlap of the VREFP and VREFN selects | 0 ns | 0 ns | every corner | schematic |
 | BS bits latched wrong, reset included | 0 | 0 | every corner | schematic |
-| Trim step from code 32 to 33, signed | at least 0.1 mV | 0.423 mV | ff_hot | extracted |
+| Trim step from code 32 to 33, signed | at least 0.1 mV | 0.421 mV | ff_hot | extracted |
 | Trim steps at the carries, 30 samples | 0.1 to 0.8 mV | 0.424 to 0.453 mV | tt samples 27 and 18 | sc1 and trim extracted, summing nodes held |
 | Calibration bench, cases that fail | 0 | 0 of 33, one listed miss | | RTL on Icarus, around the model |
-| Output bits X or Z after reset | 0 | 0 | | RTL on Icarus |
+| Output bits X or Z after reset | 0 | 0 | | RTL on Icarus, olenta_digital |
+| Decimator words against the integer twin | 0 failing cases | 0 of 18 | | RTL on Icarus |
+| SNDR from the decimator's words, R = 256 | at least 80 dB | 92.40 dB | tt | RTL on Icarus, model bitstream |
 | Route violations after the stock flow | 0 | 0 | | sky130hd gates |
-| Setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 385.21 ns and 0.17 ns | slow, fast | sky130hd gates, routed |
+| Setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 373.14 ns and 0.16 ns | slow, fast | sky130hd gates, routed, olenta_cal and olenta_dec together |
 
 The drawn blocks have their own sign-off, also SIGNOFF PASS in the same run: ota1 open-loop
 gain 65.5 dB at least (limit 60 dB), Cs1/Ci1 0.19964 to 0.19972 (within 1 % of 0.2) and the
