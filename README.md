@@ -241,9 +241,9 @@ signoff/pending, and the run then ends in SIGNOFF OPEN.
 The whole modulator (olenta_core with ota1, sc1 and trim extracted, their dummies and
 fingers included) took 2.5 s per clock cycle in a 30-cycle power run at tt alone on the
 8-core development machine of commit e39605e, against 1.5 s with every block a schematic.
-On the machine of the run below a run alone costs about what it cost in the design
-review's measurement, but beside seven others it takes about 1.85 times its CPU time alone
-(doc/notes/ci-cpu-budget.md, "Third round").
+On the machine of the run below the offset deck took 58 s alone at tt for 18 cycles, about
+the design review's 95 s for 32 cycles, but a run beside seven others takes about 1.85 times
+its CPU time alone (doc/notes/ci-cpu-budget.md, "Third round").
 
 The CI run of ac1f2f4 took 2385 s and 244.9 CPU-minutes on 8 cores, against the 30-minute
 aim and 150 CPU-minutes, so the CI budget is still missed (signoff/pending). Where the time
@@ -252,7 +252,7 @@ The offset and trim decks now recover for two cycles after reset and read each c
 two steps, the clock bench times its edges by a tenfold reltol instead of a 0.2 ns cap, the
 sine is read from two records of half a period run side by side, the dc window starts 4
 bits after reset, and the drawn blocks' configurations run beside the modulator's. Those
-cuts took 20 to 80 % off their runs alone, but the runs inside the benches (three dc inputs
+cuts took 22 to 86 % off their runs alone, but the runs inside the benches (three dc inputs
 at once in each corner's slot, the two sine records, the flow's two threads and the drawn
 configurations) put up to 16 processes on the 8 cores, and the whole modulator then took
 2.9 to 3.0 s of CPU per cycle against 2.5 in the run of 3e6370c. By run folder the 33 offset

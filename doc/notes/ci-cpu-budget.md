@@ -463,7 +463,8 @@ The runs alone got cheaper, but the machine was oversubscribed: each corner's dc
 its three inputs at once, the sine its two records, the flow two threads for the larger
 digital top, and the drawn blocks' configurations ran beside with eight jobs each, up to
 16 processes on 8 cores (load average 16.7). The whole modulator took 2.90 to 3.02 s of CPU
-per cycle in the dc bench against 2.51 to 2.65 before, the offset deck 8.4 s per cycle in
+per cycle in the dc bench against 2.51 to 2.65 before, although that run's 100 ns cap took
+10 % off a cycle alone, the offset deck 8.4 s per cycle in
 the model bench against 6.1, and startup and trim_carry took 20 minutes each against 11.5
 and 11.4. So the CPU time went up from 236.6 to 244.9 minutes and the wall time from 2343
 to 2385 s. After this run the dc inputs go one after another in their slot and the drawn
@@ -476,12 +477,12 @@ times 1.85 for a run beside seven others, negative for a saving:
 
 | Change | Runs in a CI run | CPU s a run, before and after | CPU-minutes |
 |---|---|---|---|
-| offset deck, recovery of 2 cycles | 39 (offset, dc, model) | about 58 and 45 (tt, alone) | about -16 |
-| trim deck, two steps a code and recovery of 2 | 6 (trim, model) | about 140 and 72 (alone) | about -13 |
+| offset deck, recovery of 2 cycles | 39 (offset, dc, model) | 58 alone at tt for 18 cycles, and 14 of those cycles after | about -16 |
+| trim deck, two steps a code and recovery of 2 | 6 (trim, model) | about 155 (288 in the CI run of 3e6370c over 1.85) and 92 (ff_hot, beside three others) | about -12 |
 | clock bench at reltol 1e-4 and a 5 ns cap | 2 (with the fault run) | about 280 and 38 (side by side) | about -15 |
 | sine in two half-period records | 1 | 292 and 328 cycles | about +2 |
 | dc window 4 bits after reset | 3 | 372 and 324 cycles | about -6 |
 | 20 ns cap on startup, power, cmfb1 and mode_change | 8 | about a quarter less | about -6 |
 | decimator bench, its fault run and the larger flow | 3 | new, 36 s and 36 s; flow 628 s alone | about +5 |
-| runs inside benches and configurations beside the check | | about a fifth more CPU for every run | about +40 |
-| dc inputs one after another, drawn configurations on two cores | | not measured | expected to take back most of the line above |
+| runs inside benches and configurations beside the check, and the 100 ns dc cap | | about a fifth more CPU for every run | about +50, the rest of the measured rise |
+| dc inputs one after another, drawn configurations on two cores, dc cap back to 20 ns | | not measured | the cap adds about 4 back; the rest is expected to take back much of the line above |
