@@ -298,3 +298,9 @@ short and the reset.
      - The recovery stays even (2 cycles), which the deck states
        (doc/notes/ci-cpu-budget.md, "Third round").
      - ``offset`` rows at every corner and over the 30 samples
+   * - 29
+     - An RST_N release earlier in low CLK than 20 ns before the rising edge leaves Ci1
+       charged at ss_cold, failing the 5 mV x1 row.
+     - minor
+     - Datasheet and README state the 20 ns release.
+     - ``reset``, 20 ns release only

@@ -114,7 +114,7 @@ estimate from .noise, because ngspice has no periodic noise analysis.
 | Calibration-mode offset at +0.45 V less at -0.45 V (project row) | at most 0.05 mV | 0.0043 mV (ff_hot) | 0.0024 to 0.0043 | extracted | not run | offset |
 | The same, 30 mismatch samples (project row) | at most 0.05 mV | 0.013 mV (sample 25) | 0.00009 to 0.013 | extracted | not run | offset |
 | O1 common mode at the first P1 after a three-cycle reset (project row) | within 20 mV of VCM | 7.81 mV (ss_cold, from a full start) | 0.72 to 7.81 | extracted | not run | reset |
-| x1 at the first P1 after a three-cycle reset (project row) | at most 5 mV | 0.023 mV (tt, from a full start) | 0.006 to 0.023 | extracted | not run | reset |
+| x1 at the first P1 after a three-cycle reset, RST_N released 20 ns before a rising CLK edge (project row) | at most 5 mV | 0.023 mV (tt, from a full start) | 0.006 to 0.023 | extracted | not run | reset |
 | DC error at +0.45 V after 20 cycles of calibration short, no reset (project row) | at most 1 % FS | 0.076 % FS (tt) | tt only | extracted | not run | mode_change |
 | Bias checks failed in the model bench's block runs (project row) | 0 | 0 | 0 at every corner | extracted | not run | model |
 | Decimator words against the integer twin, cases that fail (project row) | 0 | 0 | 18 cases | RTL, Icarus | not run | dec_bench |

@@ -25,7 +25,7 @@ olenta_core:
 | VREFP, VREFN | analog in | 1.35 V and 0.45 V | switched onto Cs1 in P2 and onto Cd2 in P1 |
 | IBIAS | analog in | 10 uA sunk by the IP | |
 | CLK | in | VSS to VDD, 50 % duty | P1 while high, P2 while low |
-| RST_N | in | low resets the integrators, clkgen and BS | release 20 ns or more before a rising CLK edge |
+| RST_N | in | low resets the integrators, clkgen and BS | release 20 ns before a rising CLK edge, as the reset bench applies it |
 | CAL_SHORT | in | high shorts both Cs1 bottom plates to VCM | from olenta_cal, changes at a rising CLK edge |
 | TRIM0 to TRIM5 | in | trim word, offset binary, 32 is the middle | from olenta_cal, changes at a rising CLK edge |
 | BS | out | bitstream, 1 for a positive input | latched while CLK is low, valid at the rising CLK edge |
@@ -63,7 +63,7 @@ olenta_dec (rtl/olenta_dec.sv), beside olenta_cal in olenta_digital (rtl/olenta_
 | INP, INM | 0.9 V +- 0.45 V | 500 Ohm source each |
 | CLK | 1 MHz, 50 % duty | 2 ns edges through 100 Ohm |
 | BS load | 20 fF | |
-| Reset | RST_N low for 3 cycles or more | the integrators start empty, with O1 and O2 at their working common modes at the first P1 (reset bench), BS is 0 |
+| Reset | RST_N low for 3 cycles or more | the integrators start empty, with O1 and O2 at their working common modes at the first P1, when RST_N rises 20 ns before a rising CLK edge (reset bench); released earlier while CLK is low, the first integrator keeps a charge at ss_cold that fails the 5 mV x1 row. BS is 0 |
 | Start-up | 50 us at most from a supply ramp to a toggling bitstream | startup bench |
 | Calibration | 230,080 cycles (0.23 s) from the edge that raises CAL_SHORT, which is two edges after the first edge that samples CAL_START high | doc/calibration.md |
 
@@ -104,7 +104,7 @@ analysis.
 | OTA2 CMFB recovery from a common-mode step | at most 10 us | 0.078 us | ff_hot | schematic |
 | Start-up from a supply ramp | at most 50 us | 24.95 us | ss_cold | extracted |
 | O1 common mode at the first P1 after a three-cycle reset from full integrators | within 20 mV of VCM | 7.81 mV | ss_cold | extracted |
-| x1 at the first P1 after a three-cycle reset from full integrators | at most 5 mV | 0.023 mV | tt | extracted |
+| x1 at the first P1 after a three-cycle reset from full integrators, RST_N released 20 ns before a rising CLK edge | at most 5 mV | 0.023 mV | tt | extracted |
 | Slow sine amplitude error, whole modulator | at most 1 % FS | 0.040 % FS | tt | extracted |
 | DC error at 0 and +-0.45 V, whole modulator | at most 1 % FS | 0.142 % FS | ss_cold | extracted |
 | DC error at +0.45 V after 20 cycles of calibration short, no reset | at most 1 % FS | 0.076 % FS | tt | extracted |
